@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := input_core rail_clamp buffer dc_loop test_mux bias
 NETLISTS := $(BLOCKS:%=build/sch/%.spice)
 
-.PHONY: all deps netlists rtl stim test pattern clean
+.PHONY: all deps netlists rtl stim test pattern layout picture clean
 
 all: netlists rtl stim
 
@@ -18,6 +18,40 @@ build/sch/%.spice: sch/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(CURDIR)/build/sch $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_PORTS := VDD VSS EN PD PDD FA FB INJ SW_INJ SW_INJB DA DB VBN_GM VBP_GM
+
+layout: build/layout/input_core.gds build/layout/input_core.spice
+
+# Draw the input core
+build/layout/input_core.gds: layout/input_core.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/input_core.tcl > build/layout/input_core.log 2>&1 || { tail -20 build/layout/input_core.log; exit 1; }
+	@tail -1 build/layout/input_core.log
+	@test -s $@ || { echo "magic wrote no layout"; exit 1; }
+
+# Generate the extracted input core that the sign-off simulates. Magic extracts the
+# drawn ESD diodes as the kit's plain diode_pd2nw_05v5 and diode_pw2nd_05v5, which
+# stall a transient, so they are renamed to the _esd models of the schematic, and
+# their area and perimeter are brought back from Magic's units to um2 and um.
+build/layout/input_core.spice: build/layout/input_core.gds
+	rm -f build/layout/*.ext
+	{ echo "gds read build/layout/input_core.gds"; echo "load input_core"; \
+	  echo "select top cell"; \
+	  index=1; for port in $(CORE_PORTS); do echo "findlabel $$port"; echo "port make $$index"; \
+	    index=$$((index + 1)); done; \
+	  echo "extract path build/layout"; echo "extract do local"; echo "extract all"; \
+	  echo "ext2spice hierarchy off"; echo "ext2spice format ngspice"; echo "ext2spice cthresh 0"; \
+	  echo "ext2spice subcircuit top on"; echo "ext2spice -o build/layout/input_core.magic.spice"; \
+	  echo "quit -noprompt"; } | $(MAGIC) > build/layout/extract.log 2>&1
+	awk '/sky130_fd_pr__diode_p(d2nw|w2nd)_05v5 / { \
+	       sub(/diode_pd2nw_05v5 /, "diode_pd2nw_05v5_esd "); sub(/diode_pw2nd_05v5 /, "diode_pw2nd_05v5_esd "); \
+	       for (i = 1; i <= NF; i++) { \
+	         if ($$i ~ /^area=/) { split($$i, v, "="); $$i = "area=" v[2] / 1e12 } \
+	         if ($$i ~ /^perim=/) { split($$i, v, "="); $$i = "perim=" v[2] / 1e6 } } } \
+	     { print }' build/layout/input_core.magic.spice > $@
+	@grep -q "diode_pd2nw_05v5_esd" $@ || { echo "no ESD diode in $@"; exit 1; }
 
 rtl: build/rtl/test_controller.vvp
 

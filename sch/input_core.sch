@@ -205,17 +205,3 @@ C {lab_pin.sym} 780 1000 0 0 {name=l105 lab=EN}
 C {lab_pin.sym} 820 970 0 1 {name=l106 lab=ENB}
 C {lab_pin.sym} 820 1030 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 820 1000 0 1 {name=l108 lab=VSS}
-
-C {capa.sym} 1400 800 0 0 {name=CWPD value=10f m=1}
-C {lab_pin.sym} 1400 770 0 1 {name=l109 lab=PD}
-C {lab_pin.sym} 1400 830 0 1 {name=l110 lab=VSS}
-C {capa.sym} 1600 800 0 0 {name=CWPDD value=10f m=1}
-C {lab_pin.sym} 1600 770 0 1 {name=l111 lab=PDD}
-C {lab_pin.sym} 1600 830 0 1 {name=l112 lab=VSS}
-C {capa.sym} 1400 1000 0 0 {name=CWDA value=8f m=1}
-C {lab_pin.sym} 1400 970 0 1 {name=l113 lab=DA}
-C {lab_pin.sym} 1400 1030 0 1 {name=l114 lab=VSS}
-C {capa.sym} 1600 1000 0 0 {name=CWDB value=8f m=1}
-C {lab_pin.sym} 1600 970 0 1 {name=l115 lab=DB}
-C {lab_pin.sym} 1600 1030 0 1 {name=l116 lab=VSS}
-T {estimated wire loads: input routes 10 fF, drain routes to the buffer 8 fF} 1400 700 0 0 0.2 0.2 {}
