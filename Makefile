@@ -38,14 +38,15 @@ build/layout/input_core.gds: layout/input_core.tcl
 build/layout/input_core.spice: build/layout/input_core.gds
 	rm -f build/layout/*.ext
 	{ echo "gds read build/layout/input_core.gds"; echo "load input_core"; \
-	  echo "select top cell"; \
+	  echo "flatten input_core_flat"; echo "load input_core_flat"; echo "select top cell"; \
 	  index=1; for port in $(CORE_PORTS); do echo "findlabel $$port"; echo "port make $$index"; \
 	    index=$$((index + 1)); done; \
 	  echo "extract path build/layout"; echo "extract do local"; echo "extract all"; \
 	  echo "ext2spice hierarchy off"; echo "ext2spice format ngspice"; echo "ext2spice cthresh 0"; \
 	  echo "ext2spice subcircuit top on"; echo "ext2spice -o build/layout/input_core.magic.spice"; \
 	  echo "quit -noprompt"; } | $(MAGIC) > build/layout/extract.log 2>&1
-	awk '/sky130_fd_pr__diode_p(d2nw|w2nd)_05v5 / { \
+	awk '/^\.(subckt|ends) input_core_flat/ { sub(/input_core_flat/, "input_core") } \
+	     /sky130_fd_pr__diode_p(d2nw|w2nd)_05v5 / { \
 	       sub(/diode_pd2nw_05v5 /, "diode_pd2nw_05v5_esd "); sub(/diode_pw2nd_05v5 /, "diode_pw2nd_05v5_esd "); \
 	       for (i = 1; i <= NF; i++) { \
 	         if ($$i ~ /^area=/) { split($$i, v, "="); $$i = "area=" v[2] / 1e12 } \
