@@ -8,7 +8,7 @@ NETLISTS := $(BLOCKS:%=build/sch/%.spice)
 
 .PHONY: all deps netlists rtl stim test pattern layout picture clean
 
-all: netlists rtl stim
+all: netlists layout rtl stim
 
 netlists: $(NETLISTS)
 
@@ -41,9 +41,9 @@ build/layout/input_core.spice: build/layout/input_core.gds
 	  echo "flatten input_core_flat"; echo "load input_core_flat"; echo "select top cell"; \
 	  index=1; for port in $(CORE_PORTS); do echo "findlabel $$port"; echo "port make $$index"; \
 	    index=$$((index + 1)); done; \
-	  echo "extract path build/layout"; echo "extract do local"; echo "extract all"; \
+	  echo "cd build/layout"; echo "extract do local"; echo "extract all"; \
 	  echo "ext2spice hierarchy off"; echo "ext2spice format ngspice"; echo "ext2spice cthresh 0"; \
-	  echo "ext2spice subcircuit top on"; echo "ext2spice -o build/layout/input_core.magic.spice"; \
+	  echo "ext2spice subcircuit top on"; echo "ext2spice -o input_core.magic.spice"; \
 	  echo "quit -noprompt"; } | $(MAGIC) > build/layout/extract.log 2>&1
 	awk '/^\.(subckt|ends) input_core_flat/ { sub(/input_core_flat/, "input_core") } \
 	     /sky130_fd_pr__diode_p(d2nw|w2nd)_05v5 / { \
