@@ -213,13 +213,14 @@ set x_da -9.8
 set x_vha -12.1
 set x_enb_trunk 14.5
 set x_vdd -33.0
-set y_vbn 5.5
+set y_vbn 6.5
+set y_vss 5.2
 set y_enb [expr {$rd_top + 0.3}]
 set y_en -6.5
 
 # Half of the core, drawn for A and mirrored for B
 proc half {side} {
-    global size S x_da x_vha x_vdd y_ms y_mf y_rf y_rd y_header y_bleed x_bleed y_vbn y_enb y_en rf_top rd_top
+    global size S x_da x_vha x_vdd y_vss y_ms y_mf y_rf y_rd y_header y_bleed x_bleed y_vbn y_enb y_en rf_top rd_top
     set S [expr {$side eq "A" ? 1 : -1}]
     set suffix $side
     set guard {guard 1 viagl 80 viagr 80 viagt 80 viagb 80}
@@ -232,6 +233,10 @@ proc half {side} {
     place DL$suffix diode_pw2nd_05v5 -22.5 0 w $dl_w l $dl_l {*}$metal
     via1 -28.5 0
     via1 -22.5 0
+    foreach {x y} [list -27.0 [expr {$du_l / 2.0 + 1.115}] -22.5 [expr {$dl_l / 2.0 + 0.425}]] {
+        V m1 $x $y $y_vss 0.3
+        V m1 $x -$y -$y_vss 0.3
+    }
 
     # Injection T-switch, its shunt and the power-down clamp
     set sw_w [dict_get SW w]; set sw_l [dict_get SW l]
@@ -311,11 +316,18 @@ proc half {side} {
     stack -28.5 $du_ring h
     H m4 -28.5 $x_vdd $du_ring 0.6
 
+    # Taps of the switch and the shunt to the VSS rails
+    V m1 -16.0 [expr {$y_sw + [ring_y $sw_w n]}] $y_vss 0.3
+    V m1 $sh_ring $y_sh -$y_vss 0.3
+
     # Follower sink
     set ms_w [dict_get MS w]; set ms_l [dict_get MS l]; set ms_nf [dict_get MS nf]
     set x_ms [expr {-10.0 - [ring_x $ms_nf $ms_l n] - 0.3}]
     place MS$suffix nfet_01v8 $x_ms $y_ms w $ms_w l $ms_l nf $ms_nf {*}$guard
     set ms_ring [expr {$x_ms - [ring_x $ms_nf $ms_l n]}]
+    foreach dx {-6 0 6} {
+        V m1 [expr {$x_ms + $dx}] $y_vss [expr {$y_ms - [ring_y $ms_w n]}] 0.3
+    }
     strap $x_ms $ms_nf $ms_l 0 [expr {$y_ms - 1.2}] $ms_ring
     via1 $ms_ring [expr {$y_ms - 1.2}]
     set x_mf -7.0
@@ -331,6 +343,7 @@ proc half {side} {
     # Native follower
     set mf_w [dict_get MF w]; set mf_l [dict_get MF l]
     place MF$suffix nfet_03v3_nvt $x_mf $y_mf w $mf_w l $mf_l nf 1 {*}$guard
+    V m1 $x_mf $y_vss [expr {$y_mf - [ring_y $mf_w nvt]}] 0.3
     via1 $mf_sa [expr {$y_ms + 1.2}]
     H m2 $mf_sa -1.2 [expr {$y_ms + 1.2}] 0.32
     V m2 -1.2 [expr {$y_ms + 1.2}] 7.3 0.32
@@ -500,6 +513,15 @@ proc input_pair {} {
     via1 $ring_x 0
     tap_ring [expr {-$ring_x}] -4.4 $ring_x 4.4 psd psc
     port VSS m1 0 4.4
+
+    # VSS rails above and below, one the other's image
+    global y_vss
+    H m1 -31.0 31.0 $y_vss 0.6
+    H m1 -31.0 31.0 -$y_vss 0.6
+    foreach x [list [expr {-$ring_x}] $ring_x] {
+        V m1 $x 4.4 $y_vss 0.3
+        V m1 $x -4.4 -$y_vss 0.3
+    }
 }
 
 # Resistor dummies on both sides, tied to VSS through the input pair's ring
@@ -531,6 +553,10 @@ proc inverter {} {
     stack $p_ring [expr {$y_inverter - 0.6}]
     H m4 $p_ring $x_vdd [expr {$y_inverter - 0.6}] 0.6
     set n_ring [expr {1.8 + [ring_x 1 $nl n]}]
+    global y_rd size
+    set n_bottom [expr {$y_inverter - [ring_y $nw n]}]
+    V m1 3.6 [expr {$y_rd + [dict_get RD l] / 2.0 + 1.0}] $n_bottom 0.6
+    H m1 2.2 3.6 $n_bottom 0.23
     R m1 [column 1.8 1 $nl 1] [expr {$y_inverter - 0.1}] $n_ring [expr {$y_inverter + 0.1}]
 
     # Drains to the ENB trunk
