@@ -54,6 +54,13 @@ build/layout/input_core.spice: build/layout/input_core.gds
 	     { print }' build/layout/input_core.magic.spice > $@
 	@grep -q "diode_pd2nw_05v5_esd" $@ || { echo "no ESD diode in $@"; exit 1; }
 
+# Picture of the drawn core for the design notes, through KLayout's Python module
+PYTHON_EXE ?= python3
+picture: doc/input_core_layout.png
+
+doc/input_core_layout.png: build/layout/input_core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/input_core.gds $@
+
 rtl: build/rtl/test_controller.vvp
 
 # Compile the controller for d_cosim, which loads the vvp image through Icarus

@@ -1,4 +1,4 @@
-"""Picture of the input core layout"""
+"""Draw doc/input_core_layout.png, the picture of the input core layout, from its GDS"""
 
 import sys
 
@@ -18,7 +18,7 @@ LAYERS = [
 ]
 
 
-def main(gds, png, width=1400):
+def main(gds, png, width=900):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
