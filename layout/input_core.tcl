@@ -21,7 +21,7 @@ set size(MENN) {w 1 l 0.15 nf 1}
 set inputs 4
 
 # Output folder
-set out [expr {[info exists env(LAYOUT_DIR)] ? $env(LAYOUT_DIR) : "build/layout"}]
+set out build/layout
 
 snap internal
 units microns
@@ -211,7 +211,6 @@ set x_bleed [expr {-(1.5 + ([dict_get MBL nf] - 1) * [pitch [dict_get MBL l]] / 
 # Routing columns
 set x_da -9.8
 set x_vha -12.1
-set x_enb_trunk 14.5
 set x_vdd -33.0
 set y_vbn 6.5
 set y_vss 5.2
