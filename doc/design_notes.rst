@@ -106,6 +106,20 @@ put 16 fF between DA and VHA and 15 fF between DA and VBP_GM. The extracted devi
 499 MHz, and leaving out only the capacitance on VBN_GM and VBP_GM, or only that on DA and DB, gives 533 or
 531 MHz (ac bench, tt).
 
+Over the five corners, ``signoff sim signoff/illux.toml ac noise symmetry tia_loop`` on the extracted core gives
+the worst figures below. The schematic without wire loads gives 77.96 dBOhm at ff_cold, so the layout leaves
+the transimpedance where it was.
+
+==================================  ===========  ========
+Row                                 Worst        Corner
+==================================  ===========  ========
+Transimpedance at 10 MHz            77.97 dBOhm  ff_cold
+Bandwidth                           469 MHz      ss_hot
+Input noise, 1 to 150 MHz           93.4 nA      ff_hot
+Input admittance mismatch           0.226 %      ff_hot
+TIA phase margin                    64.8 deg     ss_cold
+==================================  ===========  ========
+
 Generated devices a quarter of their width
    The first script called ``magic::gencell_makecell`` with Magic's units set to microns, and the generators,
    which read the box in the current units, drew the 27 um bleed 6.9 um wide. The script now switches to
