@@ -120,6 +120,9 @@ Input admittance mismatch           0.226 %      ff_hot
 TIA phase margin                    64.8 deg     ss_cold
 ==================================  ===========  ========
 
+The testpath bench, run at tt and ss_cold only, gives -0.06 and -0.45 dB on the extracted core, with K still
+the schematic's.
+
 Generated devices a quarter of their width
    The first script called ``magic::gencell_makecell`` with Magic's units set to microns, and the generators,
    which read the box in the current units, drew the 27 um bleed 6.9 um wide. The script now switches to
