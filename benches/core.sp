@@ -38,7 +38,5 @@ let mismatch_pct = vecmax(share)
 echo "mismatch_pct = $&mismatch_pct"
 let delta_ff = vecmax(abs(imag(ac1.ypd - ypdd)) / (2 * pi * frequency)) * 1e15
 echo "delta_ff = $&delta_ff"
-let cin_ff = imag(ac1.ypd[0]) / (2 * pi * 100e6) * 1e15
-echo "cin_ff = $&cin_ff"
 .endc
 .end
