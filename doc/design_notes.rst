@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each entry is a failure met while the design was built, with its cause and its fix. Figures come from
-the schematic at the corner named.
+the schematic at the corner named, unless a note says extracted.
 
 Input core and buffer
 ---------------------

@@ -1,7 +1,6 @@
 Input core layout
 =================
 
-
 The input core is drawn by ``layout/input_core.tcl``, which ``make layout`` runs in Magic with the kit's rc
 file. The script places the kit's device generators with ``magic::gencell`` and draws every wire at explicit
 coordinates. Every device size is one line near the top of the script, and the floorplan follows from those
