@@ -90,13 +90,13 @@ C {lab_pin.sym} 1420 -230 0 1 {name=l29 lab=OTAT}
 C {lab_pin.sym} 1420 -170 0 1 {name=l30 lab=VSS}
 T {slow tail, copy of MN} 1460 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} -200 -50 0 0 {name=M1 L=2 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -220 -50 0 0 {name=l31 lab=SN}
+C {lab_pin.sym} -220 -50 0 0 {name=l31 lab=SP}
 C {lab_pin.sym} -180 -50 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} -180 -80 0 1 {name=l33 lab=D1}
 C {lab_pin.sym} -180 -20 0 1 {name=l34 lab=OTAT}
-T {wide pair in weak inversion at 0.6 uA a side, low Gm for a small capacitor and area for the 2 mV offset} -140 -60 0 0 0.2 0.2 {}
+T {wide pair in weak inversion at 0.6 uA a side, low Gm for a small capacitor and area for the 2 mV offset. Gates crossed because the output converter inverts} -140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -50 0 0 {name=M2 L=2 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 -50 0 0 {name=l35 lab=SP}
+C {lab_pin.sym} 580 -50 0 0 {name=l35 lab=SN}
 C {lab_pin.sym} 620 -50 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 620 -80 0 1 {name=l37 lab=X}
 C {lab_pin.sym} 620 -20 0 1 {name=l38 lab=OTAT}
@@ -117,21 +117,21 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 250 0 0 {name=M6 L=4 W=192 nf=1 mult=1 a
 C {lab_pin.sym} -220 250 0 0 {name=l47 lab=X}
 C {lab_pin.sym} -180 250 0 1 {name=l48 lab=VDD}
 C {lab_pin.sym} -180 220 0 1 {name=l49 lab=S6}
-C {lab_pin.sym} -180 280 0 1 {name=l50 lab=VCTL}
-T {second stage at 10 uA, wide enough to sit at the current density of M3, so X rests at the level of D1 and M2 keeps its drain voltage at ss_cold} -140 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M8 L=4 W=64 nf=1 mult=1 ad=18.56 pd=128.58 as=18.56 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 250 0 0 {name=l51 lab=ND}
+C {lab_pin.sym} -180 280 0 1 {name=l50 lab=VINT}
+T {second stage at 40 uA. X rests about 60 mV below D1, which the long loads turn into well under 1 mV of offset} -140 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M8 L=1 W=16 nf=4 mult=1 ad=2.32 pd=9.16 as=3.48 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 250 0 0 {name=l51 lab=VBN_GM}
 C {lab_pin.sym} 620 250 0 1 {name=l52 lab=VSS}
-C {lab_pin.sym} 620 220 0 1 {name=l53 lab=VCTL}
-C {lab_pin.sym} 620 280 0 1 {name=l54 lab=VSS}
-T {10 uA, eight times MN, wide so it stays saturated with VCTL at 0.15 V} 660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=CINT W=60 L=60 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 620 220 0 1 {name=l53 lab=VINT}
+C {lab_pin.sym} 620 280 0 1 {name=l54 lab=S8}
+T {four VBN_GM units, 40 uA, the only pull-down of VINT. A 10 uA sink let X drag VINT up through CINT in acquire, and the loop ran away. On the bias line it is live at READY} 660 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=CINT W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 420 0 1 {name=l55 lab=X}
 C {lab_pin.sym} 1000 480 0 1 {name=l56 lab=CZ}
-T {Miller integrating capacitor, 7 pF, sets the 400 kHz crossover with the slow pair} 1060 440 0 0 0.2 0.2 {}
+T {Miller integrating capacitor, 4 pF, sets the 400 kHz crossover with the slow pair and the converter's gain of about 0.8} 1060 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 450 0 0 {name=RZ W=1 L=36 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 420 0 1 {name=l57 lab=CZ}
-C {lab_pin.sym} 1400 480 0 1 {name=l58 lab=VCTL}
+C {lab_pin.sym} 1400 480 0 1 {name=l58 lab=VINT}
 C {lab_pin.sym} 1380 450 0 0 {name=l59 lab=VSS}
 T {11 kOhm, near 1/gm of M6, pushes the Miller zero out of the loop band} 1460 440 0 0 0.2 0.2 {}
 T {Acquire stage} -200 600 0 0 0.3 0.3 {}
@@ -178,13 +178,13 @@ C {lab_pin.sym} 2220 820 0 1 {name=l86 lab=OTATF}
 C {lab_pin.sym} 2220 880 0 1 {name=l87 lab=TFD}
 T {tail switch, driven one inverter after MXF so the stage is cut off from X before its current stops} 2260 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 700 0 0 {name=M1F L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 180 700 0 0 {name=l88 lab=SN}
+C {lab_pin.sym} 180 700 0 0 {name=l88 lab=SP}
 C {lab_pin.sym} 220 700 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 220 670 0 1 {name=l90 lab=D1F}
 C {lab_pin.sym} 220 730 0 1 {name=l91 lab=SF1}
 T {second pair beside the first, its Gm adds at X for about eight times the bandwidth} 260 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=M2F L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 700 0 0 {name=l92 lab=SP}
+C {lab_pin.sym} 580 700 0 0 {name=l92 lab=SN}
 C {lab_pin.sym} 620 700 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 620 670 0 1 {name=l94 lab=XF}
 C {lab_pin.sym} 620 730 0 1 {name=l95 lab=SF2}
@@ -199,13 +199,13 @@ C {lab_pin.sym} 600 520 0 1 {name=l99 lab=SF2}
 C {lab_pin.sym} 600 580 0 1 {name=l100 lab=OTATF}
 C {lab_pin.sym} 580 550 0 0 {name=l101 lab=VSS}
 T {matches RF1} 660 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 700 0 0 {name=M3F L=8 W=48 nf=1 mult=1 ad=13.92 pd=96.58 as=13.92 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 700 0 0 {name=M3F L=1 W=48 nf=1 mult=1 ad=13.92 pd=96.58 as=13.92 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 700 0 0 {name=l102 lab=D1F}
 C {lab_pin.sym} 1020 700 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 1020 670 0 1 {name=l104 lab=VDD}
 C {lab_pin.sym} 1020 730 0 1 {name=l105 lab=D1F}
-T {own loads, so the slow loads keep their current and X its level. L of 8 keeps the M4F drain-voltage error, and so the acquire offset, to a few mV} 1060 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 700 0 0 {name=M4F L=8 W=48 nf=1 mult=1 ad=13.92 pd=96.58 as=13.92 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {own loads, so the slow loads keep their current and X its level. Short and wide, so D1F sits near X and M1F keeps its drain voltage at ss_cold. With L of 8 M1F ran at 50 mV of V_DS there and the acquire settled 41 mV off} 1060 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 700 0 0 {name=M4F L=1 W=48 nf=1 mult=1 ad=13.92 pd=96.58 as=13.92 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 700 0 0 {name=l106 lab=D1F}
 C {lab_pin.sym} 1420 700 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 1420 670 0 1 {name=l108 lab=VDD}
@@ -350,24 +350,99 @@ C {lab_pin.sym} 620 1330 0 1 {name=l198 lab=STAIL}
 T {VBP_IB unit} 660 1290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 1450 0 0 {name=MSA L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -220 1450 0 0 {name=l199 lab=VCTL}
-C {lab_pin.sym} -180 1450 0 1 {name=l200 lab=VDD}
+C {lab_pin.sym} -180 1450 0 1 {name=l200 lab=STAIL}
 C {lab_pin.sym} -180 1420 0 1 {name=l201 lab=STAIL}
 C {lab_pin.sym} -180 1480 0 1 {name=l202 lab=PD}
 T {lvt keeps the tail in saturation at ss_cold. W/L of 4 holds gm near 120 uS for the noise budget} -140 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1450 0 0 {name=MSB L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1450 0 0 {name=l203 lab=VREF}
-C {lab_pin.sym} 620 1450 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} 620 1450 0 1 {name=l204 lab=STAIL}
 C {lab_pin.sym} 620 1420 0 1 {name=l205 lab=STAIL}
 C {lab_pin.sym} 620 1480 0 1 {name=l206 lab=PDD}
-T {matches MSA, so the drain capacitance on PD and PDD is equal} 660 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 1600 0 0 {name=MRF L=2 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -220 1600 0 0 {name=l207 lab=VBP_IB}
+T {matches MSA, so the drain capacitance on PD and PDD is equal. Both sit in one well on STAIL, so the supply moves neither threshold} 660 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 1600 0 0 {name=MRF L=1 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} -220 1600 0 0 {name=l207 lab=VB}
 C {lab_pin.sym} -180 1600 0 1 {name=l208 lab=VDD}
-C {lab_pin.sym} -180 1570 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} -180 1570 0 1 {name=l209 lab=SR}
 C {lab_pin.sym} -180 1630 0 1 {name=l210 lab=VREF}
-T {one VBP_IB unit into the reference resistor} -140 1590 0 0 0.2 0.2 {}
+T {matches MCV, mirrors the replica's 20 uA into the reference resistor} -140 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 1600 0 0 {name=RREF W=1 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1570 0 1 {name=l211 lab=VREF}
 C {lab_pin.sym} 600 1630 0 1 {name=l212 lab=VSS}
 C {lab_pin.sym} 580 1600 0 0 {name=l213 lab=VSS}
-T {6.3 kOhm puts the fixed gate near 0.13 V, low enough for the tail headroom at ss_cold} 660 1590 0 0 0.2 0.2 {}
+T {6.3 kOhm puts the fixed gate near 0.13 V, low enough for the tail headroom at ss_cold. Matches RCTL} 660 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1000 1600 0 0 {name=RSR W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1000 1570 0 1 {name=lRSR_p lab=VDD}
+C {lab_pin.sym} 1000 1630 0 1 {name=lRSR_m lab=SR}
+C {lab_pin.sym} 980 1600 0 0 {name=lRSR_b lab=VSS}
+T {degenerates MRF, matches RSC} 1060 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1600 0 0 {name=CFR W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1400 1570 0 1 {name=lCFR_p lab=VREF}
+C {lab_pin.sym} 1400 1630 0 1 {name=lCFR_m lab=VSS}
+T {matches CFC} 1460 1590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 1450 0 0 {name=CST W=45 L=45 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1800 1420 0 1 {name=lCST_p lab=STAIL}
+C {lab_pin.sym} 1800 1480 0 1 {name=lCST_m lab=VSS}
+T {4 pF MIM takes the tail's supply-driven current at high frequency, which the pair would split unevenly while it steers 30 uA} 1860 1440 0 0 0.2 0.2 {}
+T {Output converter} -200 1800 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} -200 1900 0 0 {name=RSC W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -200 1870 0 1 {name=lRSC_p lab=VDD}
+C {lab_pin.sym} -200 1930 0 1 {name=lRSC_m lab=SC}
+C {lab_pin.sym} -220 1900 0 0 {name=lRSC_b lab=VSS}
+T {6.3 kOhm degeneration keeps the converter's gain near 0.8 from dark to 30 uA} -140 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1900 0 0 {name=MCV L=1 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 1900 0 0 {name=lMCV_g lab=VINT}
+C {lab_pin.sym} 220 1900 0 1 {name=lMCV_b lab=VDD}
+C {lab_pin.sym} 220 1870 0 1 {name=lMCV_s lab=SC}
+C {lab_pin.sym} 220 1930 0 1 {name=lMCV_d lab=VCTL}
+T {wide lvt in weak inversion, so 1/gm stays small beside RSC. Turns VINT, which follows VDD, into a current that does not} 260 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1900 0 0 {name=RCTL W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1870 0 1 {name=lRCTL_p lab=VCTL}
+C {lab_pin.sym} 600 1930 0 1 {name=lRCTL_m lab=VSS}
+C {lab_pin.sym} 580 1900 0 0 {name=lRCTL_b lab=VSS}
+T {6.3 kOhm to VSS, matches RREF, so both steering gates see the same impedance to the same rail} 660 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1900 0 0 {name=CFC W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1000 1870 0 1 {name=lCFC_p lab=VCTL}
+C {lab_pin.sym} 1000 1930 0 1 {name=lCFC_m lab=VSS}
+T {2 pF MIM, a 12 MHz pole on each steering gate that cuts the converter's and the reference's noise} 1060 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1900 0 0 {name=MCAP L=10 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 1900 0 0 {name=lMCAP_g lab=VINT}
+C {lab_pin.sym} 1420 1900 0 1 {name=lMCAP_b lab=VDD}
+C {lab_pin.sym} 1420 1870 0 1 {name=lMCAP_s lab=VDD}
+C {lab_pin.sym} 1420 1930 0 1 {name=lMCAP_d lab=VDD}
+T {1.7 pF gate capacitor to VDD, so VINT follows VDD up to 100 MHz} 1460 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} -200 2100 0 0 {name=RSD W=1 L=20 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} -200 2070 0 1 {name=lRSD_p lab=VDD}
+C {lab_pin.sym} -200 2130 0 1 {name=lRSD_m lab=SDD}
+C {lab_pin.sym} -220 2100 0 0 {name=lRSD_b lab=VSS}
+T {matches RSC} -140 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 2100 0 0 {name=MD L=1 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 180 2100 0 0 {name=lMD_g lab=VB}
+C {lab_pin.sym} 220 2100 0 1 {name=lMD_b lab=VDD}
+C {lab_pin.sym} 220 2070 0 1 {name=lMD_s lab=SDD}
+C {lab_pin.sym} 220 2130 0 1 {name=lMD_d lab=VB}
+T {replica diode of MCV at 20 uA, the reset level of VINT and the gate of MRF} 260 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2100 0 0 {name=MBS1 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 2100 0 0 {name=lMBS1_g lab=VBN_GM}
+C {lab_pin.sym} 620 2100 0 1 {name=lMBS1_b lab=VSS}
+C {lab_pin.sym} 620 2070 0 1 {name=lMBS1_d lab=VB}
+C {lab_pin.sym} 620 2130 0 1 {name=lMBS1_s lab=VSS}
+T {VBN_GM unit} 660 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2100 0 0 {name=MBS2 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2100 0 0 {name=lMBS2_g lab=VBN_GM}
+C {lab_pin.sym} 1020 2100 0 1 {name=lMBS2_b lab=VSS}
+C {lab_pin.sym} 1020 2070 0 1 {name=lMBS2_d lab=VB}
+C {lab_pin.sym} 1020 2130 0 1 {name=lMBS2_s lab=VSS}
+T {VBN_GM unit} 1060 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 2100 0 0 {name=MRV L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1380 2100 0 0 {name=lMRV_g lab=RUN}
+C {lab_pin.sym} 1420 2100 0 1 {name=lMRV_b lab=VDD}
+C {lab_pin.sym} 1420 2070 0 1 {name=lMRV_s lab=VB}
+C {lab_pin.sym} 1420 2130 0 1 {name=lMRV_d lab=VINT}
+T {holds VINT at the replica level until the bias is ready, so MCV wakes at the reference current} 1460 2090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=MS8 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1780 2100 0 0 {name=lMS8_g lab=RUN}
+C {lab_pin.sym} 1820 2100 0 1 {name=lMS8_b lab=VSS}
+C {lab_pin.sym} 1820 2070 0 1 {name=lMS8_d lab=S8}
+C {lab_pin.sym} 1820 2130 0 1 {name=lMS8_s lab=VSS}
+T {stops M8 during reset, so the replica line carries no extra current} 1860 2090 0 0 0.2 0.2 {}
