@@ -140,37 +140,13 @@ C {lab_pin.sym} -220 850 0 0 {name=l60 lab=VBN_GM}
 C {lab_pin.sym} -180 850 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} -180 820 0 1 {name=l62 lab=TFD}
 C {lab_pin.sym} -180 880 0 1 {name=l63 lab=VSS}
-T {six VBN_GM units with their gates always on the line, so switching the acquire tail puts no charge on VBN_GM} -140 840 0 0 0.2 0.2 {}
+T {two VBN_GM units with their gates always on the line, so switching the acquire tail puts no charge on VBN_GM} -140 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 850 0 0 {name=MTF2 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 850 0 0 {name=l64 lab=VBN_GM}
 C {lab_pin.sym} 220 850 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 220 820 0 1 {name=l66 lab=TFD}
 C {lab_pin.sym} 220 880 0 1 {name=l67 lab=VSS}
 T {VBN_GM unit} 260 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 850 0 0 {name=MTF3 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 850 0 0 {name=l68 lab=VBN_GM}
-C {lab_pin.sym} 620 850 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} 620 820 0 1 {name=l70 lab=TFD}
-C {lab_pin.sym} 620 880 0 1 {name=l71 lab=VSS}
-T {VBN_GM unit} 660 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 850 0 0 {name=MTF4 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 850 0 0 {name=l72 lab=VBN_GM}
-C {lab_pin.sym} 1020 850 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 1020 820 0 1 {name=l74 lab=TFD}
-C {lab_pin.sym} 1020 880 0 1 {name=l75 lab=VSS}
-T {VBN_GM unit} 1060 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 850 0 0 {name=MTF5 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 850 0 0 {name=l76 lab=VBN_GM}
-C {lab_pin.sym} 1420 850 0 1 {name=l77 lab=VSS}
-C {lab_pin.sym} 1420 820 0 1 {name=l78 lab=TFD}
-C {lab_pin.sym} 1420 880 0 1 {name=l79 lab=VSS}
-T {VBN_GM unit} 1460 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 850 0 0 {name=MTF6 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1780 850 0 0 {name=l80 lab=VBN_GM}
-C {lab_pin.sym} 1820 850 0 1 {name=l81 lab=VSS}
-C {lab_pin.sym} 1820 820 0 1 {name=l82 lab=TFD}
-C {lab_pin.sym} 1820 880 0 1 {name=l83 lab=VSS}
-T {VBN_GM unit} 1860 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2200 850 0 0 {name=MTFS L=0.15 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2180 850 0 0 {name=l84 lab=FASTD}
 C {lab_pin.sym} 2220 850 0 1 {name=l85 lab=VSS}
@@ -182,19 +158,19 @@ C {lab_pin.sym} 180 700 0 0 {name=l88 lab=SP}
 C {lab_pin.sym} 220 700 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 220 670 0 1 {name=l90 lab=D1F}
 C {lab_pin.sym} 220 730 0 1 {name=l91 lab=SF1}
-T {second pair beside the first, its Gm adds at X for about eight times the bandwidth} 260 690 0 0 0.2 0.2 {}
+T {second pair beside the first, its Gm adds at X for about three times the bandwidth} 260 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=M2F L=2 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 700 0 0 {name=l92 lab=SN}
 C {lab_pin.sym} 620 700 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 620 670 0 1 {name=l94 lab=XF}
 C {lab_pin.sym} 620 730 0 1 {name=l95 lab=SF2}
 T {matches M1F} 660 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 200 550 0 0 {name=RF1 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 200 550 0 0 {name=RF1 W=1 L=90 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 200 520 0 1 {name=l96 lab=SF1}
 C {lab_pin.sym} 200 580 0 1 {name=l97 lab=OTATF}
 C {lab_pin.sym} 180 550 0 0 {name=l98 lab=VSS}
-T {4.9 kOhm holds the acquire Gm near eight times the slow one while 60 uA slews the capacitor} 260 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 550 0 0 {name=RF2 W=1 L=15 model=res_high_po spiceprefix=X mult=1}
+T {29 kOhm holds the acquire Gm near three times the slow one. A faster acquire loop follows the pattern's runs, and ends holding a wander of tens of mV that the slow loop must then remove} 260 540 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 550 0 0 {name=RF2 W=1 L=90 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 520 0 1 {name=l99 lab=SF2}
 C {lab_pin.sym} 600 580 0 1 {name=l100 lab=OTATF}
 C {lab_pin.sym} 580 550 0 0 {name=l101 lab=VSS}
