@@ -113,12 +113,12 @@ C {lab_pin.sym} 620 100 0 1 {name=l44 lab=VDD}
 C {lab_pin.sym} 620 70 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 620 130 0 1 {name=l46 lab=X}
 T {matches M3} 660 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 250 0 0 {name=M6 L=4 W=192 nf=1 mult=1 ad=55.68 pd=384.58 as=55.68 ps=384.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 250 0 0 {name=M6 L=1 W=192 nf=1 mult=1 ad=55.68 pd=384.58 as=55.68 ps=384.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -220 250 0 0 {name=l47 lab=X}
 C {lab_pin.sym} -180 250 0 1 {name=l48 lab=VDD}
 C {lab_pin.sym} -180 220 0 1 {name=l49 lab=S6}
 C {lab_pin.sym} -180 280 0 1 {name=l50 lab=VINT}
-T {second stage at 40 uA. X rests about 60 mV below D1, which the long loads turn into well under 1 mV of offset} -140 240 0 0 0.2 0.2 {}
+T {second stage at 40 uA, short so it sits at the current density of M3 and X rests at the level of D1. At L of 4 X sat 0.1 V lower, 2 to 3 mV of systematic offset} -140 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M8 L=1 W=16 nf=4 mult=1 ad=2.32 pd=9.16 as=3.48 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 250 0 0 {name=l51 lab=VBN_GM}
 C {lab_pin.sym} 620 250 0 1 {name=l52 lab=VSS}
