@@ -78,7 +78,7 @@ Power-down current of the loop
    Minimum-length logic and the wide lvt output device drew 126 nA at ff_hot. Logic of L = 0.5 um and a
    standard-threshold header on the second stage bring it to 7 nA.
 
-Wake-up at 60 uA p-p, still open at ss_cold
+Wake-up at 60 uA p-p
    The first cut's buffer ran at a gain of about 4 (86 dBOhm in all, against a budget of 78) and clipped at
    60 uA p-p, and the output's offset then decayed with a time constant of about 4 us (42 mV at 0.6 us,
    15 mV at 5 us, tt), so the wake record ended unsettled. Two causes were found and fixed in turn.
@@ -92,12 +92,71 @@ Wake-up at 60 uA p-p, still open at ss_cold
    wider band. With the channel's transimpedance halved, the integrating capacitor went from 16 to 7 pF to
    keep the crossover near 400 kHz. Wake-up at 60 uA p-p now takes 0.5 us at tt.
 
-   At ss_cold it still takes 3.19 us, against 3 us. During fast acquire the output there settles about
-   47 mV off (wake_dc, 30 uA steady; 15 mV at tt), which is the acquire stage's own systematic offset rather
-   than a switch-over step, and the slow loop then needs about 2.5 us more at 60 uA p-p. A third change,
-   halving the acquire stage's degeneration to raise its Gm, made it worse (3.30 us at ss_cold, 1.34 us at tt)
-   and was not kept. The acquire stage's offset at ss_cold is the cause to remove next, and the row
-   wake_time_60 stays in the pending list until then.
+   At ss_cold it still took 3.19 us, against 3 us. During fast acquire the output there settled about
+   47 mV off (wake_dc, 30 uA steady, 15 mV at tt), and the slow loop then needed about 2.5 us more at
+   60 uA p-p. A third change, halving the acquire stage's degeneration to raise its Gm, made it worse
+   (3.30 us at ss_cold, 1.34 us at tt) and was not kept. The two entries below found the causes.
+
+Acquire stage in triode at ss_cold
+   The acquire loads (L = 8 um, W = 48 um) ran at 30 uA with a V_SG of 0.96 V at ss_cold, so D1F sat at
+   0.66 V while M1F's source sat at 0.61 V. M1F had 50 mV of V_DS and its twin M2F, whose drain is X at
+   0.95 V, had 0.34 V. That difference, not the loads' drain-voltage error, was the 41 to 47 mV of acquire
+   offset. Loads of W = 48 um and L = 1 um put D1F near X. The acquire offset fell to 2 mV (wake_dc at 30 uA
+   steady, ss_cold, schematic).
+
+Pattern wander handed over by the acquire loop
+   With that offset gone, wake-up at 60 uA p-p took 2.58 us at ss_cold. The acquire loop, near 3 MHz,
+   follows the low-frequency part of the pattern's runs, so the correction it holds when acquire ends is
+   off the average by a share of the pattern, about 40 mV at the output in that run, and the slow loop
+   removes it with a time constant near 0.9 us at 60 uA p-p. Raising the acquire degeneration lowers that
+   share (wake at 60 uA p-p, ss_cold, schematic):
+
+   ==============================================  ==========
+   Acquire stage                                   Wake-up
+   ==============================================  ==========
+   4.9 kOhm, 60 uA tail                            2.58 us
+   9.8 kOhm, 60 uA tail                            2.47 us
+   19.6 kOhm, 60 uA tail, tail near triode         1.91 us
+   29 kOhm, 20 uA tail (kept)                      1.11 us
+   ==============================================  ==========
+
+   A 1 MHz sense corner in slow mode, with RZ raised to 40 kOhm so its zero cancels that pole, made it
+   worse (3.07 us) and was not kept. The acquire stage now runs on two VBN_GM units with 29 kOhm in each
+   source, about three times the slow stage's Gm.
+
+Supply ripple steered into the input
+   The first cut drove one steering gate from the Miller integrator's PMOS output and the other from a
+   resistor to VSS. Above the loop's crossover the Miller capacitor ties VCTL to X, and X follows VDD through
+   its PMOS mirror, so VCTL followed VDD by 0.71 V/V at 10 MHz and VREF by 0.014 V/V. The steering pair
+   turned the difference into a differential input current of 116 uA/V at tt and 134 uA/V at ff_cold (supply
+   bench, dark, schematic), so 20 mV p-p of ripple looked like 2.3 uA p-p of light at tt.
+
+   The integrator's output is now an internal node, VINT, which follows VDD by design, and a converter turns
+   it into the steering gate voltage. A wide lvt PMOS with 6.3 kOhm in its source (MCV) drives 6.3 kOhm to
+   VSS, and the reference side is the same device and resistors driven from a diode replica at 20 uA. Both
+   steering gates now see the same impedance to VSS, and VINT and the replica both follow VDD, so the
+   converter's current does not. A 1.7 pF gate capacitor from VINT to VDD keeps that true up to 100 MHz.
+   Degeneration holds the converter's gain near 0.8 from dark to 30 uA. Without it the gain rose with the
+   current and the crossover at 30 uA reached 913 kHz at ff_cold (dc_loop, schematic). The gain of 0.8 took
+   the integrating capacitor from 7 to 4 pF. A 2 pF capacitor on each steering gate puts a 12 MHz pole there,
+   which lowers the input noise at ff_hot from 93.3 to 88.3 nA (noise bench, schematic).
+
+   At 30 uA of light the pair splits its tail 15 to 45 uA, so any supply-driven tail current becomes
+   differential. The tail units' output conductance and drain junctions gave 10 uA/V of tail current at
+   low frequency and 31 uA/V at 100 MHz, and the pair's threshold moved with VDD through its body, which
+   left 12.5 uA/V at ss_cold (supply bench at 30 uA, schematic). The pair now sits in its own well on STAIL,
+   and 4 pF from STAIL to VSS takes the tail's supply current at high frequency. The worst figure is now
+   4.3 uA/V at ff_cold, dark, and 5.0 uA/V at 3 sigma over 20 mismatch samples (supply bench, schematic).
+
+VINT ran away in acquire
+   VINT must fall when light arrives, and its only pull-down was a 10 uA sink. In acquire the fast stage
+   drives X hard, and X dragged VINT up through the integrating capacitor faster than 10 uA could pull it
+   down. The loop overshot as acquire ended and the output still read about -200 mV at 3.2 us (30 uA steady
+   as in wake_dc, ss_cold, schematic). Switching 30 uA more in during acquire settled the loop, but the step
+   when that current stopped (M6 going from 40 to 10 uA) put 115 mV on the output, still settling at 2.5 us. The sink is now four VBN_GM units (40 uA) all the
+   time, on the bias line itself so it is live at READY, and M6 is 192 um by 1 um, so at 40 uA it sits at the
+   current density of M3 and X rests at the level of D1. At L = 4 um X sat 0.1 V lower and the output kept
+   2 to 3 mV of systematic offset (wake_dc, every corner, schematic).
 
 Test mux and controller
 -----------------------
