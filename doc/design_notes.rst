@@ -146,7 +146,8 @@ Supply ripple steered into the input
    low frequency and 31 uA/V at 100 MHz, and the pair's threshold moved with VDD through its body, which
    left 12.5 uA/V at ss_cold (supply bench at 30 uA, schematic). The pair now sits in its own well on STAIL,
    and 4 pF from STAIL to VSS takes the tail's supply current at high frequency. The worst figure is now
-   4.3 uA/V at ff_cold, dark, and 5.0 uA/V at 3 sigma over 20 mismatch samples (supply bench, schematic).
+   4.3 uA/V at ff_cold, dark, and 4.1 uA/V at 3 sigma over 20 mismatch samples at tt (5.0 uA/V when the
+   same samples are drawn at ff_cold), from the supply bench on the schematic.
 
 VINT ran away in acquire
    VINT must fall when light arrives, and its only pull-down was a 10 uA sink. In acquire the fast stage
