@@ -93,3 +93,42 @@ bench or test of this repository that covers each case.
      - breaks both wake rows on a sound design
      - 1 pF in series with Rj in the benches that start from power-down
      - rows wake_time, wake_offset, powerdown_current
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists, benches and sign-off run were read again as a design review would, and AC and
+operating-point decks were run against its netlists at tt and ss_cold. The three cases below were found and
+repaired. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Supply ripple became a differential input current. With 1 V of AC on VDD, dark, VCTL followed VDD by
+       0.71 V/V at 10 MHz and VREF by 0.014 V/V, so the steering pair gave 116 uA/V referred to the input at
+       tt and 134 uA/V at ff_cold (supply bench, schematic).
+     - defeats the balanced pad pair
+     - the integrator's output stays inside the loop, and a degenerated converter with a matched reference
+       side drives both steering gates against VSS through equal impedances; the steering pair sits in its
+       own well with a capacitor on its tail
+     - rows supply_rejection (every corner, dark and 30 uA) and supply_rejection_mismatch (20 samples at tt)
+   * - C2
+     - Wake-up at 60 uA p-p took 3.19 us at ss_cold. The acquire stage's loads left its input device in
+       triode there, about 47 mV of offset, and the acquire loop then handed over part of the pattern's
+       wander.
+     - breaks wake-up over the signal range
+     - acquire loads of L = 1 um, and a slower acquire stage (29 kOhm in each source on a 20 uA tail)
+     - rows wake_time_60, wake_time, wake_offset
+   * - C3
+     - The noise bench's operating point failed gmin and source stepping and was found by ngspice's
+       transient fallback.
+     - could misstate noise at a corner
+     - a 10 GOhm shunt on every node (``rshunt``) lets Newton converge directly at every corner
+     - the noise bench's run, with no fallback note
