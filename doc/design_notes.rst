@@ -132,10 +132,19 @@ Negative input capacitance in the symmetry bench
    design, 26% with the dummy pad's ESD pair left out.
 
 Noise bench operating point
-   Under the default solver, which .noise needs because KLU breaks it, the channel's operating point fails
-   gmin and source stepping and is found by ngspice's transient fallback. Printed beside the ac bench's
-   operating point (found directly with KLU) at tt, the output, input, control-voltage, bias and READY
-   nodes agree to every printed digit, with fast acquire off, so the noise figure rests on the right state.
+   Under the default solver, which .noise needs because KLU breaks it, the noise bench's operating point
+   failed gmin and source stepping at tt, ss_cold and ff_cold and was found by ngspice's transient
+   fallback. That point was not the DC one. The photodiodes' 100 pF block capacitors had not settled, so at
+   tt each TIA drain sat 24 mV low and each CS device carried 2.5% more current than in the ac bench's
+   operating point (15 to 21 mV and 3% at ss_cold). The cause is in the test mux. Outside test mode the
+   sources of its three followers (FP, FN, FV) have no sink and float on leakage, and at 27 C and below
+   Newton does not converge on them. Putting 1 GOhm on those three nodes alone made every corner converge,
+   which located the cause. The noise deck now shunts every node with 10 GOhm (``.option rshunt``), and the
+   operating point converges by gmin stepping at all five corners. Its devices agree with the ac bench's
+   operating point within 0.1 mV and 0.01% of current at tt and ss_cold (CS, follower, buffer, steering,
+   integrator, bias core and READY devices). The input noise moved from 84.5 to 84.2 nA at tt and from 78.6
+   to 78.5 nA at ss_cold (noise bench, schematic). A pull-up on the three follower sources outside test
+   mode would remove the cause in the mux itself.
 
 d_cosim in an AC analysis
    An AC run of the channel with the controller in place voided the testpath run with a warning of
