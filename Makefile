@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := input_core rail_clamp buffer dc_loop test_mux bias
 NETLISTS := $(BLOCKS:%=build/sch/%.spice)
 
-.PHONY: all deps netlists rtl stim test pattern clean
+.PHONY: all deps netlists rtl stim test pattern crossed clean
 
 all: netlists rtl stim
 
@@ -45,6 +45,31 @@ test: deps stim
 # The channel passing the pattern at tt, printing its eye
 pattern: deps all
 	signoff sim signoff/illux.toml pattern --corner tt
+
+# Crossings of process, supply, temperature and passives, outside CI
+CROSSED := signoff/crossed/illux_crossed.toml
+CROSSINGS := ss_198_cold ff_162_hot sf_162_cold sf_162_hot sf_198_cold fs_162_cold fs_162_hot \
+  fs_198_hot ss_low_rc_cold ff_high_rc_cold ff_high_rc_hot
+CROSSED_BENCHES := ac op tia_loop symmetry startup wake_dc powerdown testpath modes
+
+# Run every bench once at every crossing, two crossings at a time, and print
+# each row's verdict. The loop is run dark and the pattern at 10 uA p-p only.
+crossed: deps all
+	@rm -rf build/crossed
+	@$(MAKE) --no-print-directory -j 2 $(CROSSINGS:%=build/crossed/%.log)
+	@printf '%-16s %-20s %-7s %s\n' crossing row verdict figure
+	@for corner in $(CROSSINGS); do \
+	  sed -n 's/^row \([a-z0-9_]*\), \([a-z]*\) on the [a-z]*: \([^(]*\) (.*/\1 \2 \3/p' build/crossed/$$corner.log | \
+	    awk -v corner=$$corner '{ printf "%-16s %-20s %-7s %s %s\n", corner, $$1, $$2, $$3, $$4 }'; \
+	  grep -h -i -e 'error' -e 'fault' -e 'could not' build/crossed/$$corner.log | sed "s/^/$$corner /"; \
+	done
+
+build/crossed/%.log:
+	@mkdir -p build/crossed
+	@echo "crossing $*"
+	-@signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $* -j 1 --samples 0 --out build/crossed/$*/benches > $@ 2>&1
+	-@signoff sim $(CROSSED) dc_loop --corner $* -j 1 --at iavg=0 --out build/crossed/$*/dc_loop >> $@ 2>&1
+	-@signoff sim $(CROSSED) pattern --corner $* -j 1 --at ipp=10e-6 --out build/crossed/$*/pattern >> $@ 2>&1
 
 clean:
 	rm -rf build
