@@ -61,7 +61,7 @@ crossed: deps all
 	@for corner in $(CROSSINGS); do \
 	  sed -n 's/^row \([a-z0-9_]*\), \([a-z]*\) on the [a-z]*: \([^(]*\) (.*/\1 \2 \3/p' build/crossed/$$corner.log | \
 	    awk -v corner=$$corner '{ printf "%-16s %-20s %-7s %s %s\n", corner, $$1, $$2, $$3, $$4 }'; \
-	  grep -h -i -e 'error' -e 'fault' -e 'could not' build/crossed/$$corner.log | sed "s/^/$$corner /"; \
+	  grep -v -e '^row ' -e '^[a-z_]* [a-z0-9_.= -]*: ' -e '^Not a sign-off' build/crossed/$$corner.log | sed "s/^/$$corner /"; \
 	done
 
 build/crossed/%.log:

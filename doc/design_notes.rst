@@ -20,6 +20,21 @@ Buffer tail out of headroom at ss_cold
    degenerated (see the DC-balance loop below), each half tail follows its own gate by about 0.1 V at
    60 uA p-p, so the pair went to 48 um to keep the margin positive at every corner, 4 mV at ss_cold.
 
+TIA drain too high or too low at crossed corners, still open
+   At three crossings of the specification's ranges an operating-point margin is negative (op bench,
+   schematic, 30 uA of light). At sf, 1.62 V, -20 C with high passives the buffer tails sit 76 mV short
+   (op_tail), because the TIA drain falls to 0.81 V. At fs, 1.62 V, 85 C with low passives the bleed
+   sources sit 108 mV short (op_bleed), because the TIA drain rises to 1.30 V under a header node of 1.59 V.
+   At ss, 1.62 V, -20 C with low passives the bleed misses by 1.4 mV. The drain sits one follower V_GS
+   above the input, and the native follower's V_GS runs from 0.33 V to 0.77 V between the first two
+   crossings. Its sink is a VBN_GM copy, whose current follows the constant-gm core from 63 to 159 uA
+   there, and its mobility falls by about 40% from -20 to 85 C. At 1.62 V the drain must stay between
+   about 0.89 and 1.19 V, and it spreads over 0.49 V. A wider follower narrows the spread but lowers the
+   drain at both ends, so it trades the bleed miss for a larger tail miss. A sink that copies IBIAS, or a
+   follower with a higher threshold, with the drain re-centred, is the fix to make. Both change the input
+   core's circuit, so neither was made here. The pattern at 10 uA p-p still opens at both crossings (see
+   the crossed corners below).
+
 Headers leaked 2.5 uA in power-down at ff_hot
    With EN low, leakage through the off 1.8 V PMOS headers flowed through the loads and the conducting input
    devices to VSS. The headers are now hvt devices, and the whole channel draws about 0.3 uA at ff_hot.
@@ -114,6 +129,15 @@ Follower loss at 10 MHz
    The first OUTP follower (20 um at 200 uA, 20 um switches) lost 0.18 to 0.25 dB at 10 MHz into 5 pF, with
    its pole at 31 to 38 MHz. Twice the widths and 320 uA halve the loss.
 
+Test path at fs, 1.62 V, 85 C, still open
+   The testpath bench reads -1.12 dB at fs, 1.62 V, 85 C with low passives (schematic), against the
+   specification's 1 dB. Against tt, the follower into the test pad loses 0.21 dB more (-1.51 against
+   -1.30 dB), and OUTP carries 0.49 dB less than half of the differential output in GAIN mode (0.27 dB in the
+   optical measurement). The TIA drain sits at 1.41 V there in GAIN mode, 0.18 V under the header node, so
+   the bleed source of half A leaves saturation. The input swing grows by a third, and the dummy side's drain
+   moves 6.3 mV against 1.5 mV at tt. This is the bleed miss of the input core above, and its fix
+   is the one that mends this row. K is not recomputed.
+
 Benches
 -------
 
@@ -155,3 +179,172 @@ Controller outputs unknown at the start of a run
    The controller's reset is asserted by a falling edge of TMODE, EN and READY together. A run that starts
    with all three high leaves its registers unknown. On the chip READY is low at every power-up, so the
    benches raise TMODE after the supply and EN, as a tester does.
+
+Crossed corners
+---------------
+
+The five locked corners pair slow transistors with high passives at 1.62 V and fast transistors with low
+passives at 1.98 V. The specification's ranges allow other crossings, and ``make crossed`` runs each bench
+once at each of them from ``signoff/crossed/illux_crossed.toml``, outside CI, and prints every row's verdict.
+The benches are ac, op, tia_loop, symmetry, startup, wake_dc (nominal sample only, held to the offset limit
+as a check of the systematic offset), powerdown, testpath, modes, dc_loop (dark) and pattern (10 uA p-p).
+A pass takes about 50 minutes on two cores. The sf and fs corners use the kit's models of those names.
+
+==================  =======  =======  ===========  ========
+Crossing            Process  VDD (V)  Temperature  Passives
+==================  =======  =======  ===========  ========
+ss_198_cold         ss       1.98     -20 C        high
+ff_162_hot          ff       1.62     85 C         low
+sf_162_cold         sf       1.62     -20 C        high
+sf_162_hot          sf       1.62     85 C         low
+sf_198_cold         sf       1.98     -20 C        high
+fs_162_cold         fs       1.62     -20 C        high
+fs_162_hot          fs       1.62     85 C         low
+fs_198_hot          fs       1.98     85 C         low
+ss_low_rc_cold      ss       1.62     -20 C        low
+ff_high_rc_cold     ff       1.98     -20 C        high
+ff_high_rc_hot      ff       1.98     85 C         high
+==================  =======  =======  ===========  ========
+
+The tables below come from one pass of ``make crossed`` on the schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Zt (dBOhm)
+     - Bandwidth (MHz)
+     - TIA PM (deg)
+     - Loop PM, dark (deg)
+     - Eye, 10 uA p-p (%)
+     - Offset, nominal (mV)
+     - Test path (dB)
+   * - ss_198_cold
+     - 80.3
+     - 452
+     - 68.3
+     - 69.3
+     - 198
+     - 0.16
+     - 0.10
+   * - ff_162_hot
+     - 78.7
+     - 534
+     - 78.0
+     - 72.1
+     - 165
+     - 3.29
+     - -0.24
+   * - sf_162_cold
+     - 79.8
+     - 444
+     - 71.9
+     - 70.5
+     - 189
+     - -0.62
+     - -0.10
+   * - sf_162_hot
+     - 79.1
+     - 543
+     - 76.6
+     - 72.0
+     - 170
+     - 0.42
+     - -0.18
+   * - fs_162_hot
+     - 78.6
+     - 511
+     - 81.1
+     - 74.8
+     - not run
+     - 3.93
+     - -1.12
+   * - fs_198_hot
+     - 79.1
+     - 547
+     - 77.3
+     - 72.1
+     - not run
+     - 3.19
+     - -0.02
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Header (mV)
+     - Bleed (mV)
+     - Sink (mV)
+     - Tail (mV)
+     - Symmetry (%)
+     - Start-up (us)
+     - Power-down (uA)
+     - BBM gap (ns)
+     - Closed outside test
+     - Lit PD over VDD (mV)
+   * - ss_198_cold
+     - 68
+     - 512
+     - 172
+     - 36
+     - 0.07
+     - 0.40
+     - 0.000
+     - 50.3
+     - 0
+     - 36
+   * - ff_162_hot
+     - 34
+     - 93
+     - 48
+     - 184
+     - 0.25
+     - 0.36
+     - 0.129
+     - 50.4
+     - 0
+     - 37
+   * - sf_162_cold
+     - 61
+     - 369
+     - 79
+     - -76
+     - 0.03
+     - 0.46
+     - 0.000
+     - 50.7
+     - 0
+     - 47
+   * - sf_162_hot
+     - 59
+     - 122
+     - 61
+     - 170
+     - 0.05
+     - 0.37
+     - 0.023
+     - 50.5
+     - 0
+     - 46
+   * - fs_162_hot
+     - 74
+     - -107
+     - 130
+     - 291
+     - 0.49
+     - 0.35
+     - 0.070
+     - 50.5
+     - 0
+     - 39
+   * - fs_198_hot
+     - 69
+     - 209
+     - 158
+     - 342
+     - 0.45
+     - 0.34
+     - 0.110
+     - 50.2
+     - 0
+     - 31
