@@ -21,19 +21,36 @@ Buffer tail out of headroom at ss_cold
    60 uA p-p, so the pair went to 48 um to keep the margin positive at every corner, 4 mV at ss_cold.
 
 TIA drain too high or too low at crossed corners, still open
-   At three crossings of the specification's ranges an operating-point margin is negative (op bench,
-   schematic, 30 uA of light). At sf, 1.62 V, -20 C with high passives the buffer tails sit 76 mV short
-   (op_tail), because the TIA drain falls to 0.81 V. At fs, 1.62 V, 85 C with low passives the bleed
-   sources sit 108 mV short (op_bleed), because the TIA drain rises to 1.30 V under a header node of 1.59 V.
-   At ss, 1.62 V, -20 C with low passives the bleed misses by 1.4 mV. The drain sits one follower V_GS
-   above the input, and the native follower's V_GS runs from 0.33 V to 0.77 V between the first two
-   crossings. Its sink is a VBN_GM copy, whose current follows the constant-gm core from 63 to 159 uA
-   there, and its mobility falls by about 40% from -20 to 85 C. At 1.62 V the drain must stay between
-   about 0.89 and 1.19 V, and it spreads over 0.49 V. A wider follower narrows the spread but lowers the
-   drain at both ends, so it trades the bleed miss for a larger tail miss. A sink that copies IBIAS, or a
-   follower with a higher threshold, with the drain re-centred, is the fix to make. Both change the input
-   core's circuit, so neither was made here. The pattern at 10 uA p-p still opens at both crossings (see
-   the crossed corners below).
+   At five crossings of the specification's ranges an operating-point margin is negative (op bench,
+   schematic, 30 uA of light). With high passives at -20 C the buffer tails sit short, by 76 mV at sf and
+   1.62 V, 45 mV at sf and 1.98 V and 16 mV at ff and 1.98 V, because the TIA drain falls to 0.81 V at the
+   first. At fs, 1.62 V, 85 C with low passives the bleed sources sit 108 mV short, because the TIA drain
+   rises to 1.30 V under a header node of 1.59 V. At ss, 1.62 V, -20 C with low passives the bleed missed by
+   1.4 mV.
+
+   The drain sits one follower V_GS above the input, and the native follower's V_GS runs from 0.33 V to
+   0.77 V between sf, 1.62 V, -20 C and fs, 1.62 V, 85 C. Its sink is a VBN_GM copy, whose current follows
+   the constant-gm core from 63 to 159 uA there, and its mobility falls by about 40% from -20 to 85 C. At
+   1.62 V the drain must stay between about 0.89 and 1.19 V, and it spreads over 0.49 V. A wider follower
+   narrows the spread but lowers the drain at both ends, so it trades the bleed miss for a larger tail miss,
+   and the tail at ss_cold keeps only 8 mV.
+
+   The load headers went from 60 to 120 um, which lifts the header node by about 8 mV at ss, 1.62 V, -20 C
+   with low passives, and the bleed there now keeps 6.7 mV (op bench, schematic). At the five locked corners
+   every operating-point margin grows (the tail at ss_cold from 3.7 to 8.3 mV), the TIA phase margin at
+   ss_cold goes from 68.9 to 70.3 deg, and transimpedance, noise, symmetry and power-down current move by
+   less than 0.1 dB, 0.1 nA, 0.01 points and 0.01 uA. The bandwidth falls by 2 to 3% (429 to 417 MHz at
+   ss_hot). The testpath bench reads +0.07 dB at tt against +0.005 dB before, so the tt test-path figure
+   itself moves by 0.06 dB, and -0.30 dB at ss_cold, its worst corner. The pattern opens at least 141% at
+   every locked corner (ff_cold, 60 uA p-p). These figures come from the ac, noise, op, tia_loop, symmetry,
+   powerdown, testpath and pattern benches at the five locked corners on the schematic.
+
+   A follower sink that copies IBIAS removes the spread at its cause. With an ideal 150 uA sink in place of
+   each VBN_GM copy (an exploration deck, not the design), every operating-point margin is positive at the
+   five locked corners and at sf_162_cold, fs_162_hot, ss_low_rc_cold, sf_198_cold and ff_high_rc_cold
+   (least 8 mV of tail at sf_162_cold, 19 mV of bleed at ss_low_rc_cold). The testpath bench then reads
+   -0.51 dB at fs_162_hot and -0.01 dB at tt, and the transimpedance at ff_cold 77.9 dBOhm. That sink needs a
+   VBN_IB port on the input core, which is a change of its circuit and of the channel, so it was not made here.
 
 Headers leaked 2.5 uA in power-down at ff_hot
    With EN low, leakage through the off 1.8 V PMOS headers flowed through the loads and the conducting input
@@ -206,7 +223,25 @@ ff_high_rc_cold     ff       1.98     -20 C        high
 ff_high_rc_hot      ff       1.98     85 C         high
 ==================  =======  =======  ===========  ========
 
-The tables below come from one pass of ``make crossed`` on the schematic netlists.
+The tables below come from one pass of ``make crossed`` on the schematic netlists. Six figures miss at five
+crossings, and every other row holds at every crossing.
+
+====================  ================  ==========  ======================================================
+Crossing              Row               Figure      Limit
+====================  ================  ==========  ======================================================
+sf_162_cold           op_tail           -76.1 mV    at least 0
+sf_198_cold           op_tail           -45.2 mV    at least 0
+ff_high_rc_cold       op_tail           -15.8 mV    at least 0
+fs_162_hot            op_bleed          -107.5 mV   at least 0
+ss_low_rc_cold        op_bleed          -1.4 mV     at least 0
+fs_162_hot            test_path         -1.12 dB    within 1 dB (the specification's)
+====================  ================  ==========  ======================================================
+
+The operating-point misses come from the TIA drain's spread (see the input core above), and the test-path
+miss comes from the bleed miss at the same crossing (see the test mux above). None of them is mended by a
+size in the blocks that may change here, so none is kept as a row of ``signoff/illux.toml``. The sf and fs
+crossings have no locked corner, and a corner added to ``signoff/illux.toml`` would run every row there in
+CI, so they stay in the crossed configuration.
 
 .. list-table::
    :header-rows: 1
@@ -251,12 +286,28 @@ The tables below come from one pass of ``make crossed`` on the schematic netlist
      - 170
      - 0.42
      - -0.18
+   * - sf_198_cold
+     - 80.0
+     - 433
+     - 72.2
+     - 69.3
+     - 191
+     - 0.21
+     - 0.17
+   * - fs_162_cold
+     - 79.7
+     - 446
+     - 73.0
+     - 71.3
+     - 191
+     - 0.81
+     - -0.36
    * - fs_162_hot
      - 78.6
      - 511
      - 81.1
      - 74.8
-     - not run
+     - 170
      - 3.93
      - -1.12
    * - fs_198_hot
@@ -264,9 +315,33 @@ The tables below come from one pass of ``make crossed`` on the schematic netlist
      - 547
      - 77.3
      - 72.1
-     - not run
+     - 173
      - 3.19
      - -0.02
+   * - ss_low_rc_cold
+     - 78.2
+     - 614
+     - 70.7
+     - 69.3
+     - 153
+     - 0.24
+     - -0.41
+   * - ff_high_rc_cold
+     - 79.7
+     - 434
+     - 74.2
+     - 67.3
+     - 186
+     - 0.26
+     - 0.18
+   * - ff_high_rc_hot
+     - 80.5
+     - 410
+     - 76.6
+     - 70.8
+     - 206
+     - 5.06
+     - 0.03
 
 .. list-table::
    :header-rows: 1
@@ -326,6 +401,28 @@ The tables below come from one pass of ``make crossed`` on the schematic netlist
      - 50.5
      - 0
      - 46
+   * - sf_198_cold
+     - 61
+     - 712
+     - 93
+     - -45
+     - 0.03
+     - 0.38
+     - 0.000
+     - 50.3
+     - 0
+     - 36
+   * - fs_162_cold
+     - 76
+     - 155
+     - 156
+     - 29
+     - 0.39
+     - 0.44
+     - 0.000
+     - 50.5
+     - 0
+     - 36
    * - fs_162_hot
      - 74
      - -107
@@ -345,6 +442,39 @@ The tables below come from one pass of ``make crossed`` on the schematic netlist
      - 0.45
      - 0.34
      - 0.110
+     - 50.2
+     - 0
+     - 31
+   * - ss_low_rc_cold
+     - 67
+     - -1
+     - 188
+     - 141
+     - 0.08
+     - 0.41
+     - 0.000
+     - 50.6
+     - 0
+     - 46
+   * - ff_high_rc_cold
+     - 25
+     - 660
+     - 85
+     - -16
+     - 0.11
+     - 0.40
+     - 0.001
+     - 50.2
+     - 0
+     - 29
+   * - ff_high_rc_hot
+     - 33
+     - 655
+     - 38
+     - 50
+     - 0.22
+     - 0.36
+     - 0.247
      - 50.2
      - 0
      - 31

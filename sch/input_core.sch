@@ -22,12 +22,12 @@ C {opin.sym} -400 -330 0 0 {name=p10 lab=DB}
 C {ipin.sym} -400 -300 0 0 {name=p11 lab=VBN_GM}
 C {ipin.sym} -400 -270 0 0 {name=p12 lab=VBP_GM}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=MHLA L=0.15 W=60 nf=12 mult=1 ad=8.7 pd=63.48 as=10.15 ps=74.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=MHLA L=0.15 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=ENB}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=VHA}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-T {load header, hvt for its leakage when off, about 50 mV at 0.6 mA} 40 -420 0 0 0.2 0.2 {}
+T {load header, hvt for its leakage when off, 120 um so that the bleed keeps its margin at ss, 1.62 V, -20 C with low passives} 40 -420 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -400 0 0 {name=MHFA L=0.15 W=16 nf=4 mult=1 ad=2.32 pd=18.32 as=3.48 ps=27.48 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 280 -400 0 0 {name=l5 lab=ENB}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 0 230 0 1 {name=l29 lab=SA}
 C {lab_pin.sym} -20 200 0 0 {name=l30 lab=VSS}
 T {Rf 3.5 kOhm, FA joins PD one level up so the loop can be opened there, with the follower's 1/gm a half transimpedance near 74 dBOhm} 40 190 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 400 0 0 {name=MHLB L=0.15 W=60 nf=12 mult=1 ad=8.7 pd=63.48 as=10.15 ps=74.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 400 0 0 {name=MHLB L=0.15 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l31 lab=ENB}
 C {lab_pin.sym} 20 370 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} 20 430 0 1 {name=l33 lab=VHB}
