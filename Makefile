@@ -53,7 +53,8 @@ CROSSINGS := ss_198_cold ff_162_hot sf_162_cold sf_162_hot sf_198_cold fs_162_co
 CROSSED_BENCHES := ac op tia_loop symmetry startup wake_dc powerdown testpath modes
 
 # Run every bench once at every crossing, two crossings at a time, and print
-# each row's verdict. The loop is run dark and the pattern at 10 uA p-p only.
+# each row's verdict and any line that is neither a figure nor a verdict. The
+# loop is run dark and the pattern at 10 uA p-p only.
 crossed: deps all
 	@rm -rf build/crossed
 	@$(MAKE) --no-print-directory -j 2 $(CROSSINGS:%=build/crossed/%.log)
@@ -61,7 +62,7 @@ crossed: deps all
 	@for corner in $(CROSSINGS); do \
 	  sed -n 's/^row \([a-z0-9_]*\), \([a-z]*\) on the [a-z]*: \([^(]*\) (.*/\1 \2 \3/p' build/crossed/$$corner.log | \
 	    awk -v corner=$$corner '{ printf "%-16s %-20s %-7s %s %s\n", corner, $$1, $$2, $$3, $$4 }'; \
-	  grep -v -e '^row ' -e '^[a-z_]* [a-z0-9_.= -]*: ' -e '^Not a sign-off' build/crossed/$$corner.log | sed "s/^/$$corner /"; \
+	  grep -v -e '^row [a-z0-9_]*, [a-z]* on the ' -e '^[a-z_]* [a-z0-9_.= -]*: [a-z0-9_]*=' -e '^Not a sign-off' build/crossed/$$corner.log | sed "s/^/$$corner /"; \
 	done
 
 build/crossed/%.log:
