@@ -21,12 +21,12 @@ Buffer tail out of headroom at ss_cold
    60 uA p-p, so the pair went to 48 um to keep the margin positive at every corner, 4 mV at ss_cold.
 
 TIA drain too high or too low at crossed corners, still open
-   At five crossings of the specification's ranges an operating-point margin is negative (op bench,
-   schematic, 30 uA of light). With high passives at -20 C the buffer tails sit short, by 76 mV at sf and
-   1.62 V, 45 mV at sf and 1.98 V and 16 mV at ff and 1.98 V, because the TIA drain falls to 0.81 V at the
-   first. At fs, 1.62 V, 85 C with low passives the bleed sources sit 108 mV short, because the TIA drain
-   rises to 1.30 V under a header node of 1.59 V. At ss, 1.62 V, -20 C with low passives the bleed missed by
-   1.4 mV.
+   At four crossings of the specification's ranges an operating-point margin is negative (op bench, schematic,
+   30 uA of light, 120 um headers). With high passives at -20 C the buffer tails sit short, by 72 mV at sf and
+   1.62 V, 41 mV at sf and 1.98 V and 10 mV at ff and 1.98 V, because the TIA drain falls to 0.81 V at the
+   first. At fs, 1.62 V, 85 C with low passives the bleed sources sit 103 mV short, because the TIA drain rises
+   to 1.30 V, about 0.3 V under the header node. At ss, 1.62 V, -20 C with low passives the bleed missed by 1.4
+   mV with the 60 um headers.
 
    The drain sits one follower V_GS above the input, and the native follower's V_GS runs from 0.33 V to
    0.77 V between sf, 1.62 V, -20 C and fs, 1.62 V, 85 C. Its sink is a VBN_GM copy, whose current follows
@@ -46,11 +46,12 @@ TIA drain too high or too low at crossed corners, still open
    powerdown, testpath and pattern benches at the five locked corners on the schematic.
 
    A follower sink that copies IBIAS removes the spread at its cause. With an ideal 150 uA sink in place of
-   each VBN_GM copy (an exploration deck, not the design), every operating-point margin is positive at the
-   five locked corners and at sf_162_cold, fs_162_hot, ss_low_rc_cold, sf_198_cold and ff_high_rc_cold
-   (least 8 mV of tail at sf_162_cold, 19 mV of bleed at ss_low_rc_cold). The testpath bench then reads
-   -0.51 dB at fs_162_hot and -0.01 dB at tt, and the transimpedance at ff_cold 77.9 dBOhm. That sink needs a
-   VBN_IB port on the input core, which is a change of its circuit and of the channel, so it was not made here.
+   each VBN_GM copy (an exploration deck, not the design), every operating-point margin is positive at the five
+   locked corners and at sf_162_cold, fs_162_hot, ss_low_rc_cold, sf_198_cold and ff_high_rc_cold (least 9 mV
+   of tail at sf_162_cold, 19 mV of bleed at ss_low_rc_cold, both with the 60 um headers). The testpath bench
+   then reads -0.51 dB at fs_162_hot and -0.01 dB at tt, and the transimpedance at ff_cold 77.9 dBOhm. That
+   sink needs a VBN_IB port on the input core, which is a change of its circuit and of the channel, so it was
+   not made here.
 
 Headers leaked 2.5 uA in power-down at ff_hot
    With EN low, leakage through the off 1.8 V PMOS headers flowed through the loads and the conducting input
@@ -147,13 +148,14 @@ Follower loss at 10 MHz
    its pole at 31 to 38 MHz. Twice the widths and 320 uA halve the loss.
 
 Test path at fs, 1.62 V, 85 C, still open
-   The testpath bench reads -1.12 dB at fs, 1.62 V, 85 C with low passives (schematic), against the
-   specification's 1 dB. Against tt, the follower into the test pad loses 0.21 dB more (-1.51 against
-   -1.30 dB), and OUTP carries 0.49 dB less than half of the differential output in GAIN mode (0.27 dB in the
-   optical measurement). The TIA drain sits at 1.41 V there in GAIN mode, 0.18 V under the header node, so
-   the bleed source of half A leaves saturation. The input swing grows by a third, and the dummy side's drain
-   moves 6.3 mV against 1.5 mV at tt. This is the bleed miss of the input core above, and its fix
-   is the one that mends this row. K is not recomputed.
+   The testpath bench reads -1.13 dB at fs, 1.62 V, 85 C with low passives (schematic, -1.12 dB with the 60 um
+   headers), against the specification's 1 dB. A copy of the bench that also saves OUTN, the follower's source
+   and the TIA drains (60 um headers) shows where it goes. Against tt, the follower into the test pad loses
+   0.21 dB more (-1.51 against -1.30 dB), and OUTP carries 0.49 dB less of the differential output than at tt
+   in GAIN mode (0.27 dB less in the optical measurement). The TIA drain sits at 1.41 V there in GAIN mode,
+   0.18 V under the header node, so the bleed source of half A leaves saturation. The input swing grows by a
+   third, and the dummy side's drain moves 6.3 mV against 1.5 mV at tt. This is the bleed miss of the input
+   core above, and the IBIAS sink explored there brings this row to -0.51 dB. K is not recomputed.
 
 Benches
 -------
@@ -223,25 +225,26 @@ ff_high_rc_cold     ff       1.98     -20 C        high
 ff_high_rc_hot      ff       1.98     85 C         high
 ==================  =======  =======  ===========  ========
 
-The tables below come from one pass of ``make crossed`` on the schematic netlists. Six figures miss at five
-crossings, and every other row holds at every crossing.
+The tables below come from the last pass of ``make crossed`` on the schematic netlists, with the 120 um
+load headers. Five figures miss at four crossings, and every other row holds at every crossing.
 
 ====================  ================  ==========  ======================================================
 Crossing              Row               Figure      Limit
 ====================  ================  ==========  ======================================================
-sf_162_cold           op_tail           -76.1 mV    at least 0
-sf_198_cold           op_tail           -45.2 mV    at least 0
-ff_high_rc_cold       op_tail           -15.8 mV    at least 0
-fs_162_hot            op_bleed          -107.5 mV   at least 0
-ss_low_rc_cold        op_bleed          -1.4 mV     at least 0
-fs_162_hot            test_path         -1.12 dB    within 1 dB (the specification's)
+sf_162_cold           op_tail           -71.5 mV    at least 0
+sf_198_cold           op_tail           -41.2 mV    at least 0
+ff_high_rc_cold       op_tail           -10.4 mV    at least 0
+fs_162_hot            op_bleed          -102.8 mV   at least 0
+fs_162_hot            test_path         -1.13 dB    within 1 dB (the specification's)
 ====================  ================  ==========  ======================================================
 
-The operating-point misses come from the TIA drain's spread (see the input core above), and the test-path
-miss comes from the bleed miss at the same crossing (see the test mux above). None of them is mended by a
-size in the blocks that may change here, so none is kept as a row of ``signoff/illux.toml``. The sf and fs
-crossings have no locked corner, and a corner added to ``signoff/illux.toml`` would run every row there in
-CI, so they stay in the crossed configuration.
+The pass before the header change found the same misses (-76.1, -45.2, -15.8 and -107.5 mV, and -1.12 dB)
+and one more, the bleed at ss_low_rc_cold (-1.4 mV), which the wider headers mended. The operating-point
+misses come from the TIA drain's spread (see the input core above), and the test-path miss comes from the
+bleed miss at the same crossing (see the test mux above). The one mended case, ss with low passives, has
+no locked corner that ``at`` can reach, because ``at`` sets supply and temperature but not passives, and
+the sf and fs crossings have none either. A corner added to ``signoff/illux.toml`` would run every row
+there in CI, so these cases stay in the crossed configuration, and ``make crossed`` repeats them.
 
 .. list-table::
    :header-rows: 1
@@ -256,92 +259,92 @@ CI, so they stay in the crossed configuration.
      - Test path (dB)
    * - ss_198_cold
      - 80.3
-     - 452
-     - 68.3
+     - 442
      - 69.3
+     - 69.4
      - 198
      - 0.16
-     - 0.10
+     - 0.15
    * - ff_162_hot
      - 78.7
-     - 534
-     - 78.0
-     - 72.1
+     - 527
+     - 80.3
+     - 72.2
      - 165
      - 3.29
-     - -0.24
+     - -0.12
    * - sf_162_cold
      - 79.8
-     - 444
-     - 71.9
+     - 433
+     - 73.2
      - 70.5
      - 189
      - -0.62
-     - -0.10
+     - -0.02
    * - sf_162_hot
      - 79.1
-     - 543
-     - 76.6
-     - 72.0
+     - 528
+     - 78.5
+     - 72.1
      - 170
      - 0.42
-     - -0.18
+     - -0.11
    * - sf_198_cold
      - 80.0
-     - 433
-     - 72.2
+     - 426
+     - 73.2
      - 69.3
      - 191
      - 0.21
-     - 0.17
+     - 0.23
    * - fs_162_cold
      - 79.7
-     - 446
-     - 73.0
+     - 435
+     - 74.2
      - 71.3
      - 191
      - 0.81
-     - -0.36
+     - -0.30
    * - fs_162_hot
-     - 78.6
-     - 511
-     - 81.1
-     - 74.8
-     - 170
-     - 3.93
-     - -1.12
+     - 78.5
+     - 505
+     - 83.6
+     - 75.0
+     - 169
+     - 3.94
+     - -1.13
    * - fs_198_hot
      - 79.1
-     - 547
-     - 77.3
-     - 72.1
-     - 173
-     - 3.19
-     - -0.02
+     - 534
+     - 78.7
+     - 72.2
+     - 172
+     - 3.20
+     - 0.04
    * - ss_low_rc_cold
      - 78.2
-     - 614
-     - 70.7
+     - 597
+     - 72.4
      - 69.3
      - 153
      - 0.24
-     - -0.41
+     - -0.33
    * - ff_high_rc_cold
      - 79.7
-     - 434
-     - 74.2
+     - 426
+     - 75.2
      - 67.3
      - 186
      - 0.26
-     - 0.18
+     - 0.28
    * - ff_high_rc_hot
      - 80.5
-     - 410
-     - 76.6
+     - 402
+     - 78.0
      - 70.8
      - 206
      - 5.06
-     - 0.03
+     - 0.12
 
 .. list-table::
    :header-rows: 1
@@ -358,10 +361,10 @@ CI, so they stay in the crossed configuration.
      - Closed outside test
      - Lit PD over VDD (mV)
    * - ss_198_cold
-     - 68
-     - 512
-     - 172
-     - 36
+     - 83
+     - 523
+     - 176
+     - 40
      - 0.07
      - 0.40
      - 0.000
@@ -369,21 +372,21 @@ CI, so they stay in the crossed configuration.
      - 0
      - 36
    * - ff_162_hot
-     - 34
-     - 93
-     - 48
-     - 184
-     - 0.25
+     - 63
+     - 110
+     - 57
+     - 194
+     - 0.24
      - 0.36
      - 0.129
      - 50.4
      - 0
      - 37
    * - sf_162_cold
-     - 61
-     - 369
      - 79
-     - -76
+     - 382
+     - 83
+     - -72
      - 0.03
      - 0.46
      - 0.000
@@ -391,10 +394,10 @@ CI, so they stay in the crossed configuration.
      - 0
      - 47
    * - sf_162_hot
-     - 59
-     - 122
-     - 61
-     - 170
+     - 78
+     - 131
+     - 68
+     - 178
      - 0.05
      - 0.37
      - 0.023
@@ -402,79 +405,79 @@ CI, so they stay in the crossed configuration.
      - 0
      - 46
    * - sf_198_cold
-     - 61
-     - 712
-     - 93
-     - -45
+     - 79
+     - 726
+     - 97
+     - -41
      - 0.03
      - 0.38
      - 0.000
-     - 50.3
+     - 50.4
      - 0
      - 36
    * - fs_162_cold
-     - 76
-     - 155
-     - 156
-     - 29
-     - 0.39
+     - 87
+     - 162
+     - 159
+     - 32
+     - 0.38
      - 0.44
      - 0.000
      - 50.5
      - 0
      - 36
    * - fs_162_hot
-     - 74
-     - -107
-     - 130
-     - 291
-     - 0.49
+     - 86
+     - -103
+     - 135
+     - 297
+     - 0.48
      - 0.35
      - 0.070
      - 50.5
      - 0
      - 39
    * - fs_198_hot
-     - 69
-     - 209
-     - 158
-     - 342
-     - 0.45
+     - 84
+     - 216
+     - 163
+     - 348
+     - 0.44
      - 0.34
-     - 0.110
-     - 50.2
+     - 0.111
+     - 50.3
      - 0
      - 31
    * - ss_low_rc_cold
-     - 67
-     - -1
-     - 188
-     - 141
-     - 0.08
+     - 82
+     - 7
+     - 194
+     - 147
+     - 0.07
      - 0.41
      - 0.000
      - 50.6
      - 0
      - 46
    * - ff_high_rc_cold
-     - 25
-     - 660
-     - 85
-     - -16
+     - 60
+     - 688
+     - 90
+     - -10
      - 0.11
      - 0.40
-     - 0.001
-     - 50.2
+     - 0.002
+     - 50.3
      - 0
      - 29
    * - ff_high_rc_hot
-     - 33
-     - 655
-     - 38
-     - 50
-     - 0.22
+     - 64
+     - 678
+     - 44
+     - 57
+     - 0.21
      - 0.36
-     - 0.247
+     - 0.248
      - 50.2
      - 0
      - 31
