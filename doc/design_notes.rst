@@ -35,15 +35,16 @@ TIA drain too high or too low at crossed corners, still open
    narrows the spread but lowers the drain at both ends, so it trades the bleed miss for a larger tail miss,
    and the tail at ss_cold keeps only 8 mV.
 
-   The load headers went from 60 to 120 um, which lifts the header node by about 8 mV at ss, 1.62 V, -20 C
-   with low passives, and the bleed there now keeps 6.7 mV (op bench, schematic). At the five locked corners
-   every operating-point margin grows (the tail at ss_cold from 3.7 to 8.3 mV), the TIA phase margin at
-   ss_cold goes from 68.9 to 70.3 deg, and transimpedance, noise, symmetry and power-down current move by
-   less than 0.1 dB, 0.1 nA, 0.01 points and 0.01 uA. The bandwidth falls by 2 to 3% (429 to 417 MHz at
-   ss_hot). The testpath bench reads +0.07 dB at tt against +0.005 dB before, so the tt test-path figure
-   itself moves by 0.06 dB, and -0.30 dB at ss_cold, its worst corner. The pattern opens at least 141% at
-   every locked corner (ff_cold, 60 uA p-p). These figures come from the ac, noise, op, tia_loop, symmetry,
-   powerdown, testpath and pattern benches at the five locked corners on the schematic.
+   The load headers went from 60 to 120 um, which lifts the header node by about 8 mV at ss, 1.62 V, -20 C with
+   low passives, and the bleed there now keeps 6.7 mV (op bench, schematic). At the five locked corners every
+   operating-point margin grows (the tail at ss_cold from 3.7 to 8.3 mV), the TIA phase margin at ss_cold goes
+   from 68.9 to 70.3 deg, and transimpedance, noise, symmetry and power-down current move by less than 0.1 dB,
+   0.1 nA, 0.01 points and 0.01 uA. The bandwidth falls by 2 to 3% (429 to 417 MHz at ss_hot). The testpath
+   bench reads +0.07 dB at tt against +0.005 dB before, so the tt test-path figure itself moves by 0.06 dB, and
+   -0.30 dB at ss_cold, its worst corner. The pattern opens at least 141% at every locked corner (ff_cold, 60
+   uA p-p). These figures come from the ac, noise, op, tia_loop, symmetry, powerdown, testpath and pattern
+   benches at the five locked corners on the schematic. The wake bench, whose enable inverter now drives twice
+   the header gate, still reads 1.80 us at ss_cold (3.20 us at 60 uA p-p, as before).
 
    A follower sink that copies IBIAS removes the spread at its cause. With an ideal 150 uA sink in place of
    each VBN_GM copy (an exploration deck, not the design), every operating-point margin is positive at the five
@@ -207,7 +208,7 @@ passives at 1.98 V. The specification's ranges allow other crossings, and ``make
 once at each of them from ``signoff/crossed/illux_crossed.toml``, outside CI, and prints every row's verdict.
 The benches are ac, op, tia_loop, symmetry, startup, wake_dc (nominal sample only, held to the offset limit
 as a check of the systematic offset), powerdown, testpath, modes, dc_loop (dark) and pattern (10 uA p-p).
-A pass takes about 50 minutes on two cores. The sf and fs corners use the kit's models of those names.
+A pass takes about 40 minutes on two cores. The sf and fs corners use the kit's models of those names.
 
 ==================  =======  =======  ===========  ========
 Crossing            Process  VDD (V)  Temperature  Passives
@@ -245,6 +246,9 @@ bleed miss at the same crossing (see the test mux above). The one mended case, s
 no locked corner that ``at`` can reach, because ``at`` sets supply and temperature but not passives, and
 the sf and fs crossings have none either. A corner added to ``signoff/illux.toml`` would run every row
 there in CI, so these cases stay in the crossed configuration, and ``make crossed`` repeats them.
+
+The first table gives the channel's figures, and the second the operating-point margins and the blocks'
+own figures.
 
 .. list-table::
    :header-rows: 1
