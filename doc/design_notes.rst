@@ -20,6 +20,40 @@ Buffer tail out of headroom at ss_cold
    degenerated (see the DC-balance loop below), each half tail follows its own gate by about 0.1 V at
    60 uA p-p, so the pair went to 48 um to keep the margin positive at every corner, 4 mV at ss_cold.
 
+TIA drain too high or too low at crossed corners, still open
+   At four crossings of the specification's ranges an operating-point margin is negative (op bench, schematic,
+   30 uA of light, 120 um headers). With high passives at -20 C the buffer tails sit short, by 72 mV at sf and
+   1.62 V, 41 mV at sf and 1.98 V and 10 mV at ff and 1.98 V, because the TIA drain falls to 0.81 V at the
+   first. At fs, 1.62 V, 85 C with low passives the bleed sources sit 103 mV short, because the TIA drain rises
+   to 1.30 V, about 0.3 V under the header node. At ss, 1.62 V, -20 C with low passives the bleed missed by 1.4
+   mV with the 60 um headers.
+
+   The drain sits one follower V_GS above the input, and the native follower's V_GS runs from 0.33 V to
+   0.77 V between sf, 1.62 V, -20 C and fs, 1.62 V, 85 C. Its sink is a VBN_GM copy, whose current follows
+   the constant-gm core from 63 to 159 uA there, and its mobility falls by about 40% from -20 to 85 C. At
+   1.62 V the drain must stay between about 0.89 and 1.19 V, and it spreads over 0.49 V. A wider follower
+   narrows the spread but lowers the drain at both ends, so it trades the bleed miss for a larger tail miss,
+   and the tail at ss_cold keeps only 8 mV.
+
+   The load headers went from 60 to 120 um, which lifts the header node by about 8 mV at ss, 1.62 V, -20 C with
+   low passives, and the bleed there now keeps 6.7 mV (op bench, schematic). At the five locked corners every
+   operating-point margin grows (the tail at ss_cold from 3.7 to 8.3 mV), the TIA phase margin at ss_cold goes
+   from 68.9 to 70.3 deg, and transimpedance, noise, symmetry and power-down current move by less than 0.1 dB,
+   0.1 nA, 0.01 points and 0.01 uA. The bandwidth falls by 2 to 3% (429 to 417 MHz at ss_hot). The testpath
+   bench reads +0.07 dB at tt against +0.005 dB before, so the tt test-path figure itself moves by 0.06 dB, and
+   -0.30 dB at ss_cold, its worst corner. The pattern opens at least 141% at every locked corner (ff_cold, 60
+   uA p-p). These figures come from the ac, noise, op, tia_loop, symmetry, powerdown, testpath and pattern
+   benches at the five locked corners on the schematic. The wake bench, whose enable inverter now drives twice
+   the header gate, still reads 1.80 us at ss_cold (3.20 us at 60 uA p-p, as before).
+
+   A follower sink that copies IBIAS removes the spread at its cause. With an ideal 150 uA sink in place of
+   each VBN_GM copy (an exploration deck, not the design), every operating-point margin is positive at the five
+   locked corners and at sf_162_cold, fs_162_hot, ss_low_rc_cold, sf_198_cold and ff_high_rc_cold (least 9 mV
+   of tail at sf_162_cold, 19 mV of bleed at ss_low_rc_cold, both with the 60 um headers). The testpath bench
+   then reads -0.51 dB at fs_162_hot and -0.01 dB at tt, and the transimpedance at ff_cold 77.9 dBOhm. That
+   sink needs a VBN_IB port on the input core, which is a change of its circuit and of the channel, so it was
+   not made here.
+
 Headers leaked 2.5 uA in power-down at ff_hot
    With EN low, leakage through the off 1.8 V PMOS headers flowed through the loads and the conducting input
    devices to VSS. The headers are now hvt devices, and the whole channel draws about 0.3 uA at ff_hot.
@@ -199,6 +233,16 @@ Follower loss at 10 MHz
    The first OUTP follower (20 um at 200 uA, 20 um switches) lost 0.18 to 0.25 dB at 10 MHz into 5 pF, with
    its pole at 31 to 38 MHz. Twice the widths and 320 uA halve the loss.
 
+Test path at fs, 1.62 V, 85 C, still open
+   The testpath bench reads -1.13 dB at fs, 1.62 V, 85 C with low passives (schematic, -1.12 dB with the 60 um
+   headers), against the specification's 1 dB. A copy of the bench that also saves OUTN, the follower's source
+   and the TIA drains (60 um headers) shows where it goes. Against tt, the follower into the test pad loses
+   0.21 dB more (-1.51 against -1.30 dB), and OUTP carries 0.49 dB less of the differential output than at tt
+   in GAIN mode (0.27 dB less in the optical measurement). The TIA drain sits at 1.41 V there in GAIN mode,
+   0.18 V under the header node, so the bleed source of half A leaves saturation. The input swing grows by a
+   third, and the dummy side's drain moves 6.3 mV against 1.5 mV at tt. This is the bleed miss of the input
+   core above, and the IBIAS sink explored there brings this row to -0.51 dB. K is not recomputed.
+
 Benches
 -------
 
@@ -217,10 +261,19 @@ Negative input capacitance in the symmetry bench
    design, 26% with the dummy pad's ESD pair left out.
 
 Noise bench operating point
-   Under the default solver, which .noise needs because KLU breaks it, the channel's operating point fails
-   gmin and source stepping and is found by ngspice's transient fallback. Printed beside the ac bench's
-   operating point (found directly with KLU) at tt, the output, input, control-voltage, bias and READY
-   nodes agree to every printed digit, with fast acquire off, so the noise figure rests on the right state.
+   Under the default solver, which .noise needs because KLU breaks it, the noise bench's operating point
+   failed gmin and source stepping at tt, ss_cold and ff_cold and was found by ngspice's transient
+   fallback. That point was not the DC one. The photodiodes' 100 pF block capacitors had not settled, so at
+   tt each TIA drain sat 24 mV low and each CS device carried 2.5% more current than in the ac bench's
+   operating point (15 to 21 mV and 3% at ss_cold). The cause is in the test mux. Outside test mode the
+   sources of its three followers (FP, FN, FV) have no sink and float on leakage, and at 27 C and below
+   Newton does not converge on them. Putting 1 GOhm on those three nodes alone made every corner converge,
+   which located the cause. The noise deck now shunts every node with 10 GOhm (``.option rshunt``), and the
+   operating point converges by gmin stepping at all five corners. Its devices agree with the ac bench's
+   operating point within 0.1 mV and 0.01% of current at tt and ss_cold (CS, follower, buffer, steering,
+   integrator, bias core and READY devices). The input noise moved from 84.5 to 84.2 nA at tt and from 78.6
+   to 78.5 nA at ss_cold (noise bench, schematic). A pull-up on the three follower sources outside test
+   mode would remove the cause in the mux itself.
 
 d_cosim in an AC analysis
    An AC run of the channel with the controller in place voided the testpath run with a warning of
@@ -231,3 +284,289 @@ Controller outputs unknown at the start of a run
    The controller's reset is asserted by a falling edge of TMODE, EN and READY together. A run that starts
    with all three high leaves its registers unknown. On the chip READY is low at every power-up, so the
    benches raise TMODE after the supply and EN, as a tester does.
+
+Crossed corners
+---------------
+
+The five locked corners pair slow transistors with high passives at 1.62 V and fast transistors with low
+passives at 1.98 V. The specification's ranges allow other crossings, and ``make crossed`` runs each bench
+once at each of them from ``signoff/crossed/illux_crossed.toml``, outside CI, and prints every row's verdict.
+The benches are ac, op, tia_loop, symmetry, startup, wake_dc (nominal sample only, held to the offset limit
+as a check of the systematic offset), powerdown, testpath, modes, dc_loop (dark) and pattern (10 uA p-p).
+A pass takes about 40 minutes on two cores. The sf and fs corners use the kit's models of those names.
+
+==================  =======  =======  ===========  ========
+Crossing            Process  VDD (V)  Temperature  Passives
+==================  =======  =======  ===========  ========
+ss_198_cold         ss       1.98     -20 C        high
+ff_162_hot          ff       1.62     85 C         low
+sf_162_cold         sf       1.62     -20 C        high
+sf_162_hot          sf       1.62     85 C         low
+sf_198_cold         sf       1.98     -20 C        high
+fs_162_cold         fs       1.62     -20 C        high
+fs_162_hot          fs       1.62     85 C         low
+fs_198_hot          fs       1.98     85 C         low
+ss_low_rc_cold      ss       1.62     -20 C        low
+ff_high_rc_cold     ff       1.98     -20 C        high
+ff_high_rc_hot      ff       1.98     85 C         high
+==================  =======  =======  ===========  ========
+
+The tables below come from the last pass of ``make crossed`` on the schematic netlists, with the 120 um
+load headers. Five figures miss at four crossings, and every other row holds at every crossing.
+
+====================  ================  ==========  ======================================================
+Crossing              Row               Figure      Limit
+====================  ================  ==========  ======================================================
+sf_162_cold           op_tail           -71.5 mV    at least 0
+sf_198_cold           op_tail           -41.2 mV    at least 0
+ff_high_rc_cold       op_tail           -10.4 mV    at least 0
+fs_162_hot            op_bleed          -102.8 mV   at least 0
+fs_162_hot            test_path         -1.13 dB    within 1 dB (the specification's)
+====================  ================  ==========  ======================================================
+
+The pass before the header change found the same misses (-76.1, -45.2, -15.8 and -107.5 mV, and -1.12 dB)
+and one more, the bleed at ss_low_rc_cold (-1.4 mV), which the wider headers mended. The operating-point
+misses come from the TIA drain's spread (see the input core above), and the test-path miss comes from the
+bleed miss at the same crossing (see the test mux above). The one mended case, ss with low passives, has
+no locked corner that ``at`` can reach, because ``at`` sets supply and temperature but not passives, and
+the sf and fs crossings have none either. A corner added to ``signoff/illux.toml`` would run every row
+there in CI, so these cases stay in the crossed configuration, and ``make crossed`` repeats them.
+
+The first table gives the channel's figures, and the second the operating-point margins and the blocks'
+own figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Zt (dBOhm)
+     - Bandwidth (MHz)
+     - TIA PM (deg)
+     - Loop PM, dark (deg)
+     - Eye, 10 uA p-p (%)
+     - Offset, nominal (mV)
+     - Test path (dB)
+   * - ss_198_cold
+     - 80.3
+     - 442
+     - 69.3
+     - 69.4
+     - 198
+     - 0.16
+     - 0.15
+   * - ff_162_hot
+     - 78.7
+     - 527
+     - 80.3
+     - 72.2
+     - 165
+     - 3.29
+     - -0.12
+   * - sf_162_cold
+     - 79.8
+     - 433
+     - 73.2
+     - 70.5
+     - 189
+     - -0.62
+     - -0.02
+   * - sf_162_hot
+     - 79.1
+     - 528
+     - 78.5
+     - 72.1
+     - 170
+     - 0.42
+     - -0.11
+   * - sf_198_cold
+     - 80.0
+     - 426
+     - 73.2
+     - 69.3
+     - 191
+     - 0.21
+     - 0.23
+   * - fs_162_cold
+     - 79.7
+     - 435
+     - 74.2
+     - 71.3
+     - 191
+     - 0.81
+     - -0.30
+   * - fs_162_hot
+     - 78.5
+     - 505
+     - 83.6
+     - 75.0
+     - 169
+     - 3.94
+     - -1.13
+   * - fs_198_hot
+     - 79.1
+     - 534
+     - 78.7
+     - 72.2
+     - 172
+     - 3.20
+     - 0.04
+   * - ss_low_rc_cold
+     - 78.2
+     - 597
+     - 72.4
+     - 69.3
+     - 153
+     - 0.24
+     - -0.33
+   * - ff_high_rc_cold
+     - 79.7
+     - 426
+     - 75.2
+     - 67.3
+     - 186
+     - 0.26
+     - 0.28
+   * - ff_high_rc_hot
+     - 80.5
+     - 402
+     - 78.0
+     - 70.8
+     - 206
+     - 5.06
+     - 0.12
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Header (mV)
+     - Bleed (mV)
+     - Sink (mV)
+     - Tail (mV)
+     - Symmetry (%)
+     - Start-up (us)
+     - Power-down (uA)
+     - BBM gap (ns)
+     - Closed outside test
+     - Lit PD over VDD (mV)
+   * - ss_198_cold
+     - 83
+     - 523
+     - 176
+     - 40
+     - 0.07
+     - 0.40
+     - 0.000
+     - 50.3
+     - 0
+     - 36
+   * - ff_162_hot
+     - 63
+     - 110
+     - 57
+     - 194
+     - 0.24
+     - 0.36
+     - 0.129
+     - 50.4
+     - 0
+     - 37
+   * - sf_162_cold
+     - 79
+     - 382
+     - 83
+     - -72
+     - 0.03
+     - 0.46
+     - 0.000
+     - 50.7
+     - 0
+     - 47
+   * - sf_162_hot
+     - 78
+     - 131
+     - 68
+     - 178
+     - 0.05
+     - 0.37
+     - 0.023
+     - 50.5
+     - 0
+     - 46
+   * - sf_198_cold
+     - 79
+     - 726
+     - 97
+     - -41
+     - 0.03
+     - 0.38
+     - 0.000
+     - 50.4
+     - 0
+     - 36
+   * - fs_162_cold
+     - 87
+     - 162
+     - 159
+     - 32
+     - 0.38
+     - 0.44
+     - 0.000
+     - 50.5
+     - 0
+     - 36
+   * - fs_162_hot
+     - 86
+     - -103
+     - 135
+     - 297
+     - 0.48
+     - 0.35
+     - 0.070
+     - 50.5
+     - 0
+     - 39
+   * - fs_198_hot
+     - 84
+     - 216
+     - 163
+     - 348
+     - 0.44
+     - 0.34
+     - 0.111
+     - 50.3
+     - 0
+     - 31
+   * - ss_low_rc_cold
+     - 82
+     - 7
+     - 194
+     - 147
+     - 0.07
+     - 0.41
+     - 0.000
+     - 50.6
+     - 0
+     - 46
+   * - ff_high_rc_cold
+     - 60
+     - 688
+     - 90
+     - -10
+     - 0.11
+     - 0.40
+     - 0.002
+     - 50.3
+     - 0
+     - 29
+   * - ff_high_rc_hot
+     - 64
+     - 678
+     - 44
+     - 57
+     - 0.21
+     - 0.36
+     - 0.248
+     - 50.2
+     - 0
+     - 31
