@@ -20,7 +20,7 @@ build/sch/%.spice: sch/%.sch
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CORE_PORTS := VDD VSS EN PD PDD FA FB INJ SW_INJ SW_INJB DA DB VBN_GM VBP_GM
+CORE_PORTS := VDD VSS EN PD PDD FA FB INJ SW_INJ SW_INJB DA DB VBN_IB VBP_GM
 
 layout: build/layout/input_core.gds build/layout/input_core.spice
 

@@ -3,9 +3,11 @@ ILLUX input core admittance balance
 
 vdd vdd 0 {vdd}
 
-* bias lines from 10 uA units into diode-connected unit devices
-ibn vdd vbn_gm 10u
-xdn vbn_gm vbn_gm 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias lines from their units into diode-connected unit devices
+ibn vdd vbn_ib 20u
+xdn vbn_ib vbn_ib 0 0 sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+ibg vdd vbn_gm 10u
+xdg vbn_gm vbn_gm 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 ibp vbp_gm 0 10u
 xdp vbp_gm vbp_gm vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
@@ -16,7 +18,7 @@ rswb vdd sw_injb 1k
 rinj inj 0 100k
 
 * core with its feedback closed, loaded by the buffer and the buffer by the next stage
-xcore vdd 0 en pd pdd pd pdd inj sw_inj sw_injb da db vbn_gm vbp_gm input_core
+xcore vdd 0 en pd pdd pd pdd inj sw_inj sw_injb da db vbn_ib vbp_gm input_core
 xbuffer vdd 0 da db outp outn vbn_gm buffer
 cloadp outp 0 100f
 cloadn outn 0 100f

@@ -11,8 +11,8 @@ cpad out 0 0.5p
 * Load the lines as the channel does
 * Each line drives two real units. The rest of the channel is estimated gate and wire
 * capacitance, 0.7 Cox W L plus about 0.1 pF of wire, from the gate areas on each line:
-* VBN_GM 210 um2 (TIA sinks, buffer tail, loop), VBP_GM 480 um2 (TIA bleeds), VBN_IB
-* 20 um2 (test mux) and VBP_IB 190 um2 (steering tail).
+* VBN_GM 90 um2 (buffer tail, loop), VBP_GM 480 um2 (TIA bleeds), VBN_IB 260 um2
+* (TIA follower sinks, test mux) and VBP_IB 190 um2 (steering tail).
 .subckt line_load vdd vbn_ib vbp_ib vbn_gm vbp_gm ready
 vsense vdd core 0
 xn1 core vbn_gm 0 0 sky130_fd_pr__nfet_01v8 l=1 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -23,9 +23,9 @@ xn3 vdd vbn_ib 0 0 sky130_fd_pr__nfet_01v8 l=2 w=8 ad=2.32 as=2.32 pd=16.58 ps=1
 xn4 vdd vbn_ib 0 0 sky130_fd_pr__nfet_01v8 l=2 w=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xp3 0 vbp_ib vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xp4 0 vbp_ib vdd vdd sky130_fd_pr__pfet_01v8 l=2 w=24 ad=6.96 as=6.96 pd=48.58 ps=48.58
-cgm_n vbn_gm 0 1.3p
+cgm_n vbn_gm 0 0.7p
 cgm_p vbp_gm vdd 2.9p
-cib_n vbn_ib 0 0.3p
+cib_n vbn_ib 0 1.7p
 cib_p vbp_ib vdd 1.2p
 cready ready 0 20f
 .ends

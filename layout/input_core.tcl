@@ -1,12 +1,12 @@
 # Input core layout
 
 # Device sizes, one line each (w is the finger width, as in the schematic W / nf)
-set size(MHL) {w 5 l 0.15 nf 12}
+set size(MHL) {w 10 l 0.15 nf 12}
 set size(MHF) {w 4 l 0.15 nf 4}
 set size(MBL) {w 12 l 1 nf 20}
 set size(M1) {w 5 l 0.15 nf 2}
 set size(MF) {w 4 l 0.9 nf 1}
-set size(MS) {w 4 l 1 nf 15}
+set size(MS) {w 4.4 l 2 nf 15}
 set size(RF) {l 13.6}
 set size(RD) {l 5.8}
 set size(DU) {w 4 l 6}
@@ -187,7 +187,7 @@ proc tap_ring {x1 y1 x2 y2 diff contact} {
     }
 }
 
-# Port label on a metal layer
+# Label a port, or a net that the benches probe, on a metal layer
 proc port {name layer x y} {
     set xs [fx $x]
     box values [g [expr {$xs - 0.05}]] [g [expr {$y - 0.05}]] [g [expr {$xs + 0.05}]] [g [expr {$y + 0.05}]]
@@ -337,7 +337,8 @@ proc half {side} {
     via1 $ms_gate_x $ms_gate h
     via2 $ms_gate_x $ms_gate
     V m3 $ms_gate_x $ms_gate $y_vbn 0.4
-    via2 $ms_gate_x $y_vbn
+    H m3 $ms_gate_x -11.3 $y_vbn 0.4
+    via2 -11.3 $y_vbn
 
     # Native follower
     set mf_w [dict_get MF w]; set mf_l [dict_get MF l]
@@ -345,6 +346,7 @@ proc half {side} {
     V m1 $x_mf $y_vss [expr {$y_mf - [ring_y $mf_w nvt]}] 0.3
     via1 $mf_sa [expr {$y_ms + 1.2}]
     H m2 $mf_sa -1.2 [expr {$y_ms + 1.2}] 0.32
+    port S$suffix m2 -1.2 [expr {$y_ms + 1.2}]
     V m2 -1.2 [expr {$y_ms + 1.2}] 7.3 0.32
     via1 -1.2 7.3
     set mf_gate [gate_y $y_mf $mf_w n 1]
@@ -405,6 +407,7 @@ proc half {side} {
     set y_vha [expr {$rd_top_pad}]
     V m2 $x_vha [expr {$y_header + 1.5}] $y_vha 0.3
     H m2 $x_vha -1.2 $y_vha 0.3
+    port VH$suffix m2 $x_vha $y_vha
     via2 $x_vha $y_vha
 
     # ENB to both header gates
@@ -600,7 +603,7 @@ port VDD m4 $x_vdd 0
 # Ports of the inputs and the bias lines
 port PD m2 -20 0
 port PDD m2 20 0
-port VBN_GM m2 0 $y_vbn
+port VBN_IB m2 0 $y_vbn
 H m2 -11.6 11.6 $y_vbn 0.3
 port VBP_GM m2 0 [gate_y $y_bleed [dict_get MBL w] p 1]
 

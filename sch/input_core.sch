@@ -19,10 +19,10 @@ C {ipin.sym} -400 -420 0 0 {name=p7 lab=SW_INJ}
 C {ipin.sym} -400 -390 0 0 {name=p8 lab=SW_INJB}
 C {opin.sym} -400 -360 0 0 {name=p9 lab=DA}
 C {opin.sym} -400 -330 0 0 {name=p10 lab=DB}
-C {ipin.sym} -400 -300 0 0 {name=p11 lab=VBN_GM}
+C {ipin.sym} -400 -300 0 0 {name=p11 lab=VBN_IB}
 C {ipin.sym} -400 -270 0 0 {name=p12 lab=VBP_GM}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=MHLA L=0.15 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -400 0 0 {name=MHLA L=0.15 W=120 nf=12 mult=1 ad=17.4 pd=123.48 as=20.3 ps=144.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -20 -400 0 0 {name=l1 lab=ENB}
 C {lab_pin.sym} 20 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=VHA}
@@ -63,12 +63,12 @@ C {lab_pin.sym} 320 30 0 1 {name=l22 lab=SA}
 C {lab_pin.sym} 320 0 0 1 {name=l23 lab=VSS}
 T {native follower, narrow so its V_GS near 0.6 V lifts the drain enough for the buffer tail} 340 -20 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MSA L=1 W=60 nf=15 mult=1 ad=8.7 pd=64.74 as=9.86 ps=69.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 200 0 0 {name=l24 lab=VBN_GM}
+C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MSA L=2 W=66 nf=15 mult=1 ad=9.57 pd=70.74 as=10.85 ps=75.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 200 0 0 {name=l24 lab=VBN_IB}
 C {lab_pin.sym} 320 170 0 1 {name=l25 lab=SA}
 C {lab_pin.sym} 320 230 0 1 {name=l26 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l27 lab=VSS}
-T {follower sink, 15 gm units} 340 180 0 0 0.2 0.2 {}
+T {follower sink, 8.25 IBIAS units (165 uA) fixed over corners, so the follower V_GS and the drain spread less} 340 180 0 0 0.2 0.2 {}
 
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 200 0 0 {name=RFA L=13.6 model=res_high_po_1p41 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 170 0 1 {name=l28 lab=FA}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 0 230 0 1 {name=l29 lab=SA}
 C {lab_pin.sym} -20 200 0 0 {name=l30 lab=VSS}
 T {Rf 3.5 kOhm, FA joins PD one level up so the loop can be opened there, with the follower's 1/gm a half transimpedance near 74 dBOhm} 40 190 0 0 0.2 0.2 {}
 
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 400 0 0 {name=MHLB L=0.15 W=120 nf=24 mult=1 ad=17.4 pd=126.96 as=18.85 ps=137.54 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 400 0 0 {name=MHLB L=0.15 W=120 nf=12 mult=1 ad=17.4 pd=123.48 as=20.3 ps=144.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} -20 400 0 0 {name=l31 lab=ENB}
 C {lab_pin.sym} 20 370 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} 20 430 0 1 {name=l33 lab=VHB}
@@ -111,8 +111,8 @@ C {lab_pin.sym} 320 770 0 1 {name=l51 lab=VFB}
 C {lab_pin.sym} 320 830 0 1 {name=l52 lab=SB}
 C {lab_pin.sym} 320 800 0 1 {name=l53 lab=VSS}
 
-C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MSB L=1 W=60 nf=15 mult=1 ad=8.7 pd=64.74 as=9.86 ps=69.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 1000 0 0 {name=l54 lab=VBN_GM}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1000 0 0 {name=MSB L=2 W=66 nf=15 mult=1 ad=9.57 pd=70.74 as=10.85 ps=75.96 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1000 0 0 {name=l54 lab=VBN_IB}
 C {lab_pin.sym} 320 970 0 1 {name=l55 lab=SB}
 C {lab_pin.sym} 320 1030 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 320 1000 0 1 {name=l57 lab=VSS}

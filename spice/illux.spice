@@ -9,7 +9,7 @@ cpad_pdd PDD VSS 32f
 
 xbias VDD VSS EN IBIAS READY VBN_IB VBP_IB VBN_GM VBP_GM bias
 xclamp VDD VSS rail_clamp
-xcore VDD VSS EN PD PDD FA FB INJ SW_INJ SW_INJB DA DB VBN_GM VBP_GM input_core
+xcore VDD VSS EN PD PDD FA FB INJ SW_INJ SW_INJB DA DB VBN_IB VBP_GM input_core
 xbuffer VDD VSS DA DB OUTP OUTN VBN_GM buffer
 xloop VDD VSS EN READY OUTP OUTN LA LB VBP_IB VBN_GM VBP_GM VCTL dc_loop
 xmux VDD VSS EN READY TMODE CTL_INJ CTL_CHOP CTL_TOUT CTL_TLOOP VBN_IB VBP_IB OUTP OUTN VCTL INJ SW_INJ SW_INJB TEST test_mux
