@@ -31,7 +31,7 @@ Cell          Ports
 ============  =====================================================================================
 bias          VDD VSS EN IBIAS READY VBN_IB VBP_IB VBN_GM VBP_GM
 rail_clamp    VDD VSS
-input_core    VDD VSS EN PD PDD FA FB INJ SW_INJ SW_INJB DA DB VBN_GM VBP_GM
+input_core    VDD VSS EN PD PDD FA FB INJ SW_INJ SW_INJB DA DB VBN_IB VBP_GM
 buffer        VDD VSS DA DB OUTP OUTN VBN_GM
 dc_loop       VDD VSS EN READY OUTP OUTN PD PDD VBP_IB VBN_GM VBP_GM VCTL
 test_mux      VDD VSS EN READY TMODE CTL_INJ CTL_CHOP CTL_TOUT CTL_TLOOP VBN_IB VBP_IB OUTP OUTN VCTL

@@ -18,41 +18,29 @@ Buffer tail out of headroom at ss_cold
    with a V_GS near 0.85 V, body effect included, over a TIA drain of only 0.91 V. A narrower native
    follower (4 um) lifts the TIA drain by about 0.1 V, and a wider pair lowers its V_GS. Once the pair was
    degenerated (see the DC-balance loop below), each half tail follows its own gate by about 0.1 V at
-   60 uA p-p, so the pair went to 48 um to keep the margin positive at every corner, 4 mV at ss_cold.
+   60 uA p-p, so the pair went to 48 um to keep the margin positive at every corner, 4 mV at ss_cold. The IBIAS
+   follower sinks later raised it to 90 mV (see below).
 
-TIA drain too high or too low at crossed corners, still open
-   At four crossings of the specification's ranges an operating-point margin is negative (op bench, schematic,
-   30 uA of light, 120 um headers). With high passives at -20 C the buffer tails sit short, by 72 mV at sf and
-   1.62 V, 41 mV at sf and 1.98 V and 10 mV at ff and 1.98 V, because the TIA drain falls to 0.81 V at the
-   first. At fs, 1.62 V, 85 C with low passives the bleed sources sit 103 mV short, because the TIA drain rises
-   to 1.30 V, about 0.3 V under the header node. At ss, 1.62 V, -20 C with low passives the bleed missed by 1.4
-   mV with the 60 um headers.
+TIA drain too high or too low at crossed corners
+   At four crossings of the specification's ranges an operating-point margin was negative (op bench,
+   schematic, 30 uA of light). With high passives at -20 C the buffer tails sat short, by 72 mV at sf and
+   1.62 V, 41 mV at sf and 1.98 V and 10 mV at ff and 1.98 V, because the TIA drain fell to 0.81 V at the
+   first. At fs, 1.62 V, 85 C with low passives the bleed sources sat 103 mV short, because the drain rose to
+   1.30 V. At ss, 1.62 V, -20 C with low passives the bleed missed by 1.4 mV.
 
-   The drain sits one follower V_GS above the input, and the native follower's V_GS runs from 0.33 V to
-   0.77 V between sf, 1.62 V, -20 C and fs, 1.62 V, 85 C. Its sink is a VBN_GM copy, whose current follows
-   the constant-gm core from 63 to 159 uA there, and its mobility falls by about 40% from -20 to 85 C. At
-   1.62 V the drain must stay between about 0.89 and 1.19 V, and it spreads over 0.49 V. A wider follower
-   narrows the spread but lowers the drain at both ends, so it trades the bleed miss for a larger tail miss,
-   and the tail at ss_cold keeps only 8 mV.
+   The drain sits one follower V_GS above the input. The native follower's V_GS ran from 0.33 to 0.77 V
+   between the first two crossings, because its sink copied VBN_GM, whose current follows the constant-gm core
+   from 63 to 159 uA there, while the follower's mobility falls by about 40% from -20 to 85 C. At 1.62 V the
+   drain must stay between about 0.89 and 1.19 V, and it spread over 0.49 V. A wider follower lowers the drain
+   at both ends, so it only trades the bleed miss for a larger tail miss.
 
-   The load headers went from 60 to 120 um, which lifts the header node by about 8 mV at ss, 1.62 V, -20 C with
-   low passives, and the bleed there now keeps 6.7 mV (op bench, schematic). At the five locked corners every
-   operating-point margin grows (the tail at ss_cold from 3.7 to 8.3 mV), the TIA phase margin at ss_cold goes
-   from 68.9 to 70.3 deg, and transimpedance, noise, symmetry and power-down current move by less than 0.1 dB,
-   0.1 nA, 0.01 points and 0.01 uA. The bandwidth falls by 2 to 3% (429 to 417 MHz at ss_hot). The testpath
-   bench reads +0.07 dB at tt against +0.005 dB before, so the tt test-path figure itself moves by 0.06 dB, and
-   -0.30 dB at ss_cold, its worst corner. The pattern opens at least 141% at every locked corner (ff_cold, 60
-   uA p-p). These figures come from the ac, noise, op, tia_loop, symmetry, powerdown, testpath and pattern
-   benches at the five locked corners on the schematic. The wake bench, whose enable inverter now drives twice
-   the header gate, still reads 1.80 us at ss_cold (3.20 us at 60 uA p-p, as before).
-
-   A follower sink that copies IBIAS removes the spread at its cause. With an ideal 150 uA sink in place of
-   each VBN_GM copy (an exploration deck, not the design), every operating-point margin is positive at the five
-   locked corners and at sf_162_cold, fs_162_hot, ss_low_rc_cold, sf_198_cold and ff_high_rc_cold (least 9 mV
-   of tail at sf_162_cold, 19 mV of bleed at ss_low_rc_cold, both with the 60 um headers). The testpath bench
-   then reads -0.51 dB at fs_162_hot and -0.01 dB at tt, and the transimpedance at ff_cold 77.9 dBOhm. That
-   sink needs a VBN_IB port on the input core, which is a change of its circuit and of the channel, so it was
-   not made here.
+   Two changes were made. The load headers went from 60 to 120 um, which mended the bleed at ss with low
+   passives (6.7 mV) and nothing else. Then each follower sink became an IBIAS copy on VBN_IB, L = 2 um, so
+   its current no longer moves with the corners. At 150 uA the tail still missed by 17 mV at sf, 1.62 V,
+   -20 C, and at 180 uA the bleed missed by 28 mV at fs, 1.62 V, 85 C. At 165 uA (W = 66 um) every margin is
+   positive at the five locked corners and at the five crossings that had missed, the least being 11 mV of
+   tail at sf, 1.62 V, -20 C and 14 mV of bleed at fs, 1.62 V, 85 C (op bench, extracted core, ``signoff sim``
+   on ``signoff/crossed/illux_crossed.toml``). The tail at ss_cold went from 3.7 to 90 mV.
 
 Headers leaked 2.5 uA in power-down at ff_hot
    With EN low, leakage through the off 1.8 V PMOS headers flowed through the loads and the conducting input
@@ -233,15 +221,13 @@ Follower loss at 10 MHz
    The first OUTP follower (20 um at 200 uA, 20 um switches) lost 0.18 to 0.25 dB at 10 MHz into 5 pF, with
    its pole at 31 to 38 MHz. Twice the widths and 320 uA halve the loss.
 
-Test path at fs, 1.62 V, 85 C, still open
-   The testpath bench reads -1.13 dB at fs, 1.62 V, 85 C with low passives (schematic, -1.12 dB with the 60 um
-   headers), against the specification's 1 dB. A copy of the bench that also saves OUTN, the follower's source
-   and the TIA drains (60 um headers) shows where it goes. Against tt, the follower into the test pad loses
-   0.21 dB more (-1.51 against -1.30 dB), and OUTP carries 0.49 dB less of the differential output than at tt
-   in GAIN mode (0.27 dB less in the optical measurement). The TIA drain sits at 1.41 V there in GAIN mode,
-   0.18 V under the header node, so the bleed source of half A leaves saturation. The input swing grows by a
-   third, and the dummy side's drain moves 6.3 mV against 1.5 mV at tt. This is the bleed miss of the input
-   core above, and the IBIAS sink explored there brings this row to -0.51 dB. K is not recomputed.
+Test path at fs, 1.62 V, 85 C
+   The testpath bench read -1.13 dB at fs, 1.62 V, 85 C with low passives (schematic), against the
+   specification's 1 dB. A copy of the bench that also saved OUTN, the follower's source and the TIA drains
+   showed the cause. The TIA drain sat at 1.41 V in GAIN mode, 0.18 V under the header node, so the bleed
+   source of half A left saturation, OUTP carried 0.49 dB less of the differential output than at tt, and the
+   follower into the test pad lost 0.21 dB more. With the IBIAS follower sinks of the input core the bench
+   reads -0.56 dB there and -0.07 dB at tt (extracted core). K is not recomputed.
 
 Benches
 -------
