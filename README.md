@@ -81,8 +81,9 @@ constant.
 
 ## Getting started
 
-The project needs the SKY130 kit under `PDK_ROOT`, xschem, ngspice with XSPICE and d_cosim, Icarus Verilog,
-Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command. Only a run whose last line reads
+The project needs the SKY130 kit under `PDK_ROOT`, xschem, Magic, ngspice with XSPICE and d_cosim, Icarus
+Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, which runs KLayout and
+netgen for the drawn input core. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
 Run the channel passing the PRBS7 pattern at tt, which prints its eye opening and supply current:
@@ -93,20 +94,26 @@ Run the tests of the measurement scripts and the stimulus generator:
 
     make test
 
-Both install the Python packages they import. `make all` builds every netlist, the controller for d_cosim
-and the stimulus, and `signoff run signoff/illux.toml` runs every bench at every corner (about 14 minutes on
-8 cores). `.ci/run` does all of this from a clean clone.
+Both install the Python packages they import. `make all` builds every netlist, the drawn input core and its
+extracted netlist, the controller for d_cosim and the stimulus. `signoff run signoff/illux.toml` runs every
+bench at every corner, and `signoff run signoff/input_core.toml` checks the drawn core alone (DRC, LVS,
+extraction and its balance bench). `.ci/run` does all of this from a clean clone.
+
+Two more targets stay out of CI. `make crossed` runs the short benches once at eleven crossings of process,
+supply, temperature and passives that the locked corners leave out, from `signoff/crossed/illux_crossed.toml`,
+and prints a table of verdicts. `make picture` draws `doc/input_core_layout.png` from the built layout.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | sch/ | xschem leaf cells: input_core, buffer, dc_loop, test_mux, bias, rail_clamp |
+| layout/ | Magic Tcl script that draws the input core |
 | spice/ | hand-written channel above the leaves, and the controller's d_cosim wrapper |
 | rtl/ | test controller in SystemVerilog |
 | benches/ | ngspice decks, one per bench, and the bench photodiode and fixture in benches/lib/ |
 | scripts/ | measurement scripts that benches run after ngspice |
 | stim/ | PRBS7 stimulus generator |
 | tests/ | tests of the scripts, their inputs in tests/cases/, and planted faults in tests/faults/ |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/ | block interfaces, design review and design notes |
+| signoff/ | sign-off configurations of the channel and of the drawn core, the locked limits, the pending list, and the crossed corners in signoff/crossed/ |
+| doc/ | block interfaces, layout of the input core, design review and design notes |
