@@ -73,7 +73,7 @@ bench or test of this repository that covers each case.
      - breaks wake-up at 60 uA p-p
      - buffer degenerated to a gain near 2, and the integrating OTA's sense low-pass moved to 3 MHz in slow
        mode (bypassed during fast acquire) so the data no longer overdrives its input pair; 0.5 us at tt, but
-       3.19 us at ss_cold, where fast acquire settles about 47 mV off, so the case is still open
+       3.19 us at ss_cold until the acquire stage was repaired (C2 below)
      - row wake_time_60
    * - S2
      - With EN low and light on the pad, PD rose about 0.6 V above VDD through its ESD diode, the full
@@ -130,5 +130,6 @@ repaired. No limit was eased.
      - The noise bench's operating point failed gmin and source stepping and was found by ngspice's
        transient fallback.
      - could misstate noise at a corner
-     - a 10 GOhm shunt on every node (``rshunt``) lets Newton converge directly at every corner
+     - the test mux's follower sources float on leakage outside test mode, so a 10 GOhm shunt on every
+       node (``rshunt``) now lets Newton converge directly at every corner
      - the noise bench's run, with no fallback note
