@@ -96,7 +96,7 @@ CROSSED_BENCHES := ac op tia_loop symmetry startup wake_dc powerdown testpath mo
 
 # Run every bench once at every crossing, two crossings at a time, and print
 # each row's verdict and any line that is neither a figure nor a verdict. The
-# loop is run dark and the pattern at 10 uA p-p only.
+# loop is run dark, the pattern at 10 uA p-p and the wake-up at 60 uA p-p only.
 crossed: deps all
 	@rm -rf build/crossed
 	@$(MAKE) --no-print-directory -j 2 $(CROSSINGS:%=build/crossed/%.log)
@@ -113,6 +113,7 @@ build/crossed/%.log:
 	-@signoff sim $(CROSSED) $(CROSSED_BENCHES) --corner $* -j 1 --samples 0 --out build/crossed/$*/benches > $@ 2>&1
 	-@signoff sim $(CROSSED) dc_loop --corner $* -j 1 --at iavg=0 --out build/crossed/$*/dc_loop >> $@ 2>&1
 	-@signoff sim $(CROSSED) pattern --corner $* -j 1 --at ipp=10e-6 --out build/crossed/$*/pattern >> $@ 2>&1
+	-@signoff sim $(CROSSED) wake --corner $* -j 1 --at ipp=60e-6 --out build/crossed/$*/wake >> $@ 2>&1
 
 clean:
 	rm -rf build
