@@ -206,6 +206,17 @@ VINT ran away in acquire
    current density of M3 and X rests at the level of D1. At L = 4 um X sat 0.1 V lower and the output kept
    2 to 3 mV of systematic offset (wake_dc, every corner, schematic).
 
+VINT's capacitor to VDD in depletion
+   The 1.7 pF meant to hold VINT to VDD was a PMOS gate capacitor (MCAP, 20 um by 10 um, gate on VINT,
+   source, drain and body on VDD). Its V_SG, VDD minus VINT, stays near its threshold at the dark operating
+   point, so it ran in depletion, well under 1.7 pF. It is now a 29 um by 29 um MIM capacitor (CVD, 1.7 pF) from VINT
+   to VDD, bottom plate on VDD, whose value does not depend on the bias. Supply bench, schematic, tt, ss_cold,
+   ff_cold and ff_hot: worst 5.34 uA/V before and 5.43 uA/V after (ff_cold, 30 uA), 5.55 uA/V at 3 sigma of
+   20 mismatch samples; dc_loop phase margin 68.7 and 68.5 deg (ff_cold, 30 uA). At the same corners the
+   wake takes at most 1.66 us at 60 uA p-p and 1.17 us at 10 uA p-p (ss_cold), wake_dc reads 5.0 mV at
+   3 sigma of 5 samples (ff_hot), noise 81.1 nA (ff_hot), power-down 0.34 uA (ff_hot), and the ac rows
+   78.0 dBOhm and 531 MHz (schematic).
+
 Test mux and controller
 -----------------------
 

@@ -381,12 +381,10 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1900 0 0 {name=CFC W=32 L=32 MF=1 model=c
 C {lab_pin.sym} 1000 1870 0 1 {name=lCFC_p lab=VCTL}
 C {lab_pin.sym} 1000 1930 0 1 {name=lCFC_m lab=VSS}
 T {2 pF MIM, a 12 MHz pole on each steering gate that cuts the converter's and the reference's noise} 1060 1890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 1900 0 0 {name=MCAP L=10 W=20 nf=1 mult=1 ad=5.8 pd=40.58 as=5.8 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1380 1900 0 0 {name=lMCAP_g lab=VINT}
-C {lab_pin.sym} 1420 1900 0 1 {name=lMCAP_b lab=VDD}
-C {lab_pin.sym} 1420 1870 0 1 {name=lMCAP_s lab=VDD}
-C {lab_pin.sym} 1420 1930 0 1 {name=lMCAP_d lab=VDD}
-T {1.7 pF gate capacitor to VDD, so VINT follows VDD up to 100 MHz} 1460 1890 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1900 0 0 {name=CVD W=29 L=29 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {lab_pin.sym} 1400 1870 0 1 {name=lCVD_p lab=VINT}
+C {lab_pin.sym} 1400 1930 0 1 {name=lCVD_m lab=VDD}
+T {1.7 pF MIM to VDD, so VINT follows VDD up to 100 MHz. A PMOS gate capacitor here sat in depletion, well under 1.7 pF. Bottom plate on VDD} 1460 1890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} -200 2100 0 0 {name=RSD W=1 L=20 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -200 2070 0 1 {name=lRSD_p lab=VDD}
 C {lab_pin.sym} -200 2130 0 1 {name=lRSD_m lab=SDD}
