@@ -133,3 +133,55 @@ repaired. No limit was eased.
      - the test mux's follower sources float on leakage outside test mode, so a 10 GOhm shunt on every
        node (``rshunt``) now lets Newton converge directly at every corner
      - the noise bench's run, with no fallback note
+
+Review of the repaired loop
+---------------------------
+
+The repair of C1 and C2 changed the loop's architecture, so the repaired loop was read and simulated by a
+reader who had no part in it, at the five locked corners and at four crossings (sf and fs at 1.62 V and
+-20 C, and at 1.98 V and 85 C), on the schematic. No finding breaks a requirement. F4 and F5 are fixed. F1 to
+F3 erode margins that every row still meets, and their fixes are not made yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The reset does not hold VINT at the replica level. MRV, a standard-threshold PMOS, is off at ss_cold
+       (source at 0.77 V against a threshold of 1.01 V with body effect), and VINT jumps by 0.23 V when the
+       second stage is released. With 30 uA steady at ss_cold the output sits at +0.30 V until 0.58 us,
+       about 0.25 us of wake time.
+     - erodes the wake-up margin
+     - not made yet: a pass gate with an lvt NMOS half, and a second stage released after VINT is held
+     - rows wake_time, wake_time_60 (1.66 us worst at 60 uA p-p)
+   * - F2
+     - Wake-up at 60 uA p-p reads 2.33 us at fs and 2.18 us at sf, 1.62 V, -20 C, against 1.42 us at
+       ss_cold, because the acquire stage hands over about 25 mV of pattern wander there.
+     - erodes the wake-up margin at crossings that no locked corner reaches
+     - the wake-up at 60 uA p-p now runs at every crossing of ``make crossed``; F1's fix shortens it
+     - ``make crossed``
+   * - F3
+     - The steering pair runs in triode when dark at the fs and ff corners (fs, 1.62 V, -20 C: 0.33 V of
+       V_SD against a V_DSAT of 0.45 V), so the transimpedance moves by 0.4 to 0.49 dB between dark and
+       30 uA of light there.
+     - erodes the margin of the model's agreement
+     - not made yet: steering gates raised to about 0.35 V with a wider pair. A trial with RREF and RCTL
+       three times longer, a 16/1 pair and a 24 pF integrating capacitor left 0.29 dB of that shift and
+       raised the noise at ff_hot from 81 to 108 nA, so it was not kept.
+     - none yet; a lit ac pass is the check to add with the fix
+   * - F4
+     - The 1.7 pF PMOS capacitor from VINT to VDD sat in depletion, 0.35 to 0.58 pF dark.
+     - erodes the supply rejection at high frequency
+     - a 1.7 pF MIM capacitor (29 by 29 um)
+     - row supply_rejection
+   * - F5
+     - The design notes quoted supply-rejection and wake-up figures from before the last loop changes, and
+       bias currents at tt only.
+     - cosmetic
+     - the notes now quote the whole run's figures with their corners
+     - this document and the design notes
