@@ -164,7 +164,7 @@ Pattern wander handed over by the acquire loop
    4.9 kOhm, 60 uA tail                            2.58 us
    9.8 kOhm, 60 uA tail                            2.47 us
    19.6 kOhm, 60 uA tail, tail near triode         1.91 us
-   29 kOhm, 20 uA tail (kept)                      1.11 us
+   29 kOhm, 20 uA tail (kept)                      1.11 us, 1.42 us after M6 below
    ==============================================  ==========
 
    A 1 MHz sense corner in slow mode, with RZ raised to 40 kOhm so its zero cancels that pole, made it
@@ -180,9 +180,11 @@ Supply ripple steered into the input
 
    The integrator's output is now an internal node, VINT, which follows VDD by design, and a converter turns
    it into the steering gate voltage. A wide lvt PMOS with 6.3 kOhm in its source (MCV) drives 6.3 kOhm to
-   VSS, and the reference side is the same device and resistors driven from a diode replica at 20 uA. Both
+   VSS, and the reference side is the same device and resistors driven from a diode replica on two VBN_GM units (20 uA at tt,
+   14.5 uA at the cold corners and 30 uA at ff_hot). Both
    steering gates now see the same impedance to VSS, and VINT and the replica both follow VDD, so the
-   converter's current does not. A 1.7 pF gate capacitor from VINT to VDD keeps that true up to 100 MHz.
+   converter's current does not. A 1.7 pF capacitor from VINT to VDD keeps that true up to 100 MHz (see
+   the note on its depletion below).
    Degeneration holds the converter's gain near 0.8 from dark to 30 uA. Without it the gain rose with the
    current and the crossover at 30 uA reached 913 kHz at ff_cold (dc_loop, schematic). The gain of 0.8 took
    the integrating capacitor from 7 to 4 pF. A 2 pF capacitor on each steering gate puts a 12 MHz pole there,
@@ -201,8 +203,9 @@ VINT ran away in acquire
    drives X hard, and X dragged VINT up through the integrating capacitor faster than 10 uA could pull it
    down. The loop overshot as acquire ended and the output still read about -200 mV at 3.2 us (30 uA steady
    as in wake_dc, ss_cold, schematic). Switching 30 uA more in during acquire settled the loop, but the step
-   when that current stopped (M6 going from 40 to 10 uA) put 115 mV on the output, still settling at 2.5 us. The sink is now four VBN_GM units (40 uA) all the
-   time, on the bias line itself so it is live at READY, and M6 is 192 um by 1 um, so at 40 uA it sits at the
+   when that current stopped (M6 going from 40 to 10 uA) put 115 mV on the output, still settling at 2.5 us.
+   The sink is now four VBN_GM units all the time (40 uA at tt, 26 uA at the cold corners and 53 uA at
+   ff_hot), on the bias line itself so it is live at READY, and M6 is 192 um by 1 um, so at 40 uA it sits at the
    current density of M3 and X rests at the level of D1. At L = 4 um X sat 0.1 V lower and the output kept
    2 to 3 mV of systematic offset (wake_dc, every corner, schematic).
 
