@@ -25,7 +25,7 @@ M1A and M1B are four two-finger units each, alternating A B A B A B A B between 
 one guard ring. An interdigitated pair can't be an exact mirror image, because PD would have to cross PDD on
 the axis. The array is therefore point-symmetric: a half turn about its centre maps every A unit onto a B unit,
 the PD gate comb above the array onto the PDD comb below it, and the DA strap onto the DB strap. PD and PDD
-reach their combs by routes of the same layers and lengths, and the EN trunk below the array and the VBN_GM
+reach their combs by routes of the same layers and lengths, and the EN trunk below the array and the VBN_IB
 trunk above it sit at the same distance from the combs.
 
 RFA and RFB are single strips side by side on the axis between two dummy strips, and so are RDA and RDB.
@@ -33,11 +33,11 @@ Splitting a resistor into strips in series would add the model's end resistance 
 strip and move Rf. The dummy units and strips are tied to VSS at every terminal, so LVS drops them. Every
 substrate tap ring carries metal 1 and joins two VSS rails in metal 1 above and below the bottom row, and every
 well ring reaches VDD, which runs on metal 4 along both edges and across the top. Every port of the schematic
-is labelled on metal in the top cell.
+is labelled on metal in the top cell, and so are VHA, VHB, SA and SB, which the op bench probes.
 
 ``make layout`` also writes ``build/layout/input_core.spice``, the netlist that the sign-off simulates. It is
 Magic's C-only extraction of the flattened layout with one change. Magic extracts the drawn ESD diodes as the
-kit's plain ``diode_pd2nw_05v5`` and ``diode_pw2nd_05v5``, which stall a transient (see above), so those two
+kit's plain ``diode_pd2nw_05v5`` and ``diode_pw2nd_05v5``, which stall a transient (see the design notes), so those two
 model names become the schematic's ``_esd`` models, and the diodes' area and perimeter are written in um2 and
 um. Every extracted capacitance stays in. Once the core was drawn, its estimated wire loads (CWPD, CWPDD, CWDA
 and CWDB) left the schematic, and ``signoff/illux.toml`` simulates this netlist in every channel bench.
@@ -45,8 +45,8 @@ and CWDB) left the schematic, and ``signoff/illux.toml`` simulates this netlist 
 ================================================  ==================  ==========================================
 Figure                                            Value               Run
 ================================================  ==================  ==========================================
-Area                                              67.0 x 62.9 um,     ``signoff run signoff/input_core.toml``
-                                                  4216 um2
+Area                                              92.1 x 62.9 um,     ``signoff run signoff/input_core.toml``
+                                                  5790 um2
 DRC, the kit's KLayout deck and Magic             0 errors            same run
 Own netlist against the schematic (netgen)        match               same run, check pex
 Magic's netlist against the schematic             ESD diodes differ   same run, check lvs
@@ -59,40 +59,22 @@ with the schematic, which uses the ``_esd`` models, so the check fails on those 
 in the pending list. With the two model names read as the plain models, Magic's extraction matches the
 schematic (``signoff extract`` on such a copy of the schematic netlist, not committed).
 
-The channel benches below ran at tt, unless a corner is named, on the extracted core and on the schematic
-without its wire loads.
+The channel benches below ran on the extracted core and on the schematic without its wire loads, at tt and
+ss_cold (``signoff sim signoff/illux.toml ac noise symmetry tia_loop --corner tt,ss_cold``, with and without
+``--schematic``).
 
-==================================  ===========  ===========  ======================================
-Figure                              Extracted    Schematic    Bench
-==================================  ===========  ===========  ======================================
-Transimpedance at 10 MHz            79.55 dBOhm  79.52 dBOhm  ac
-Bandwidth                           559 MHz      491 MHz      ac
-Input noise, 1 to 150 MHz           85.0 nA      84.4 nA      noise
-Input admittance mismatch           0.169 %      0.125 %      symmetry
-Eye opening at 10 uA p-p            181.1 %      180.7 %      pattern, ipp = 10e-6
-Supply current                      1.724 mA     1.745 mA     pattern, ipp = 10e-6
-TIA phase margin                    68.96 deg    73.59 deg    tia_loop
-TIA phase margin at ss_cold         64.82 deg    69.23 deg    tia_loop, ss_cold
-==================================  ===========  ===========  ======================================
+==================================  ===========  ===========  ===========  ===========  =========
+Figure                              Extracted,   Schematic,   Extracted,   Schematic,   Bench
+                                    tt           tt           ss_cold      ss_cold
+==================================  ===========  ===========  ===========  ===========  =========
+Transimpedance at 10 MHz (dBOhm)    79.48        79.44        79.68        79.64        ac
+Bandwidth (MHz)                     561          487          531          459          ac
+Input noise, 1 to 150 MHz (nA)      70.9         70.9         62.5         62.6         noise
+Input admittance mismatch (%)       0.136        0.050        0.142        0.046        symmetry
+TIA phase margin (deg)              69.0         73.4         65.6         69.5         tia_loop
+==================================  ===========  ===========  ===========  ===========  =========
 
 The wiring raises the bandwidth and lowers the TIA's phase margin. The bleed's interleaved DA and VHA columns
-put 16 fF between DA and VHA and 15 fF between DA and VBP_GM. The extracted devices without their wiring give
-499 MHz, and leaving out only the capacitance on VBN_GM and VBP_GM, or only that on DA and DB, gives 533 or
-531 MHz (ac bench, tt).
-
-Over the five corners, ``signoff sim signoff/illux.toml ac noise symmetry tia_loop`` on the extracted core gives
-the worst figures below. The schematic without wire loads gives 77.96 dBOhm at ff_cold, so the layout leaves
-the transimpedance where it was.
-
-==================================  ===========  ========
-Row                                 Worst        Corner
-==================================  ===========  ========
-Transimpedance at 10 MHz            77.97 dBOhm  ff_cold
-Bandwidth                           469 MHz      ss_hot
-Input noise, 1 to 150 MHz           93.4 nA      ff_hot
-Input admittance mismatch           0.226 %      ff_hot
-TIA phase margin                    64.8 deg     ss_cold
-==================================  ===========  ========
-
-The testpath bench, run at tt and ss_cold only, gives -0.06 and -0.45 dB on the extracted core, with K still
-the schematic's.
+put about 16 fF between DA and VHA and 15 fF between DA and VBP_GM, where the schematic's estimate for DA
+was 8 fF. The worst figures over the five corners on the extracted core are in the README, from the last
+whole run.
