@@ -246,6 +246,14 @@ Test path at fs, 1.62 V, 85 C
 Benches
 -------
 
+Probes lost on the extracted core
+   Once the channel ran on the extracted core, the op bench gave no value, because Magic named the header
+   and follower nets after their coordinates. The layout now labels VHA, VHB, SA and SB on metal in the top
+   cell, and the op bench reads them as before. The leakage bench reads the open switch MS1A's drain current
+   by its device name, which the extracted core does not keep, so the stretch row switch_leakage gave no
+   value in the whole run on the extracted core (the first cut's run on the schematic read 10.8 pA at
+   ff_cold). The bench still has to be rewritten around a quantity that survives extraction.
+
 Input noise read four times too high
    The first noise deck squared the totals of ``.noise``. ngspice reports those totals as rms values, so the
    deck now takes them as they are. A resistor alone was simulated to confirm the reading against 4kT/R, and

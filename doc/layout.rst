@@ -42,17 +42,19 @@ model names become the schematic's ``_esd`` models, and the diodes' area and per
 um. Every extracted capacitance stays in. Once the core was drawn, its estimated wire loads (CWPD, CWPDD, CWDA
 and CWDB) left the schematic, and ``signoff/illux.toml`` simulates this netlist in every channel bench.
 
-================================================  ==================  ==========================================
-Figure                                            Value               Run
-================================================  ==================  ==========================================
-Area                                              92.1 x 62.9 um,     ``signoff run signoff/input_core.toml``
+The figures below come from the ``signoff run signoff/input_core.toml`` of the run named in the README.
+
+================================================  ======================  ==============================
+Figure                                            Value                   Check
+================================================  ======================  ==============================
+Area                                              92.1 x 62.9 um,         lvs
                                                   5790 um2
-DRC, the kit's KLayout deck and Magic             0 errors            same run
-Own netlist against the schematic (netgen)        match               same run, check pex
-Magic's netlist against the schematic             ESD diodes differ   same run, check lvs
-core.mismatch_pct, tt, ss_cold, ff_hot            0.138, 0.148,       core bench, extracted (limit 1 %)
-                                                  0.124 %
-================================================  ==================  ==========================================
+DRC, the kit's KLayout deck and Magic             0 errors                drc
+Own netlist against the schematic (netgen)        match                   pex
+Magic's netlist against the schematic             ESD diodes differ       lvs
+core.mismatch_pct, tt, ss_cold, ff_hot            0.146, 0.157, 0.127 %   spec, core bench (limit 1 %)
+Layout fault (input comb width)                   caught, 6.7 to 7.9 %    faults
+================================================  ======================  ==============================
 
 The lvs check compares Magic's own extraction, in which the four ESD diodes carry the kit's plain model names,
 with the schematic, which uses the ``_esd`` models, so the check fails on those four devices alone and stands

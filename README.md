@@ -38,35 +38,44 @@ The block ports and bias lines are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-Every figure below comes from one run of `signoff run signoff/illux.toml` on the schematic netlists (no layout
-is drawn yet), worst over the five corners (tt, ss and ff at 1.62 and 1.98 V, -20 and 85 C) unless a corner
-is named.
+Every figure below comes from one run of `.ci/run` on a clean clone (commit "Merge branch 'loop2'"), which ran
+`signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`. The input core is simulated from
+its extracted layout and every other block from its schematic. Figures are the worst over the five corners
+(tt, ss and ff at 1.62 and 1.98 V, -20 and 85 C) unless a corner is named.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Differential transimpedance at 10 MHz | at least 74 dBOhm | 78.0 dBOhm | ff_cold |
-| Bandwidth (-3 dB) | at least 150 MHz | 429 MHz | ss_hot |
-| Input noise current, 1 to 150 MHz | at most 120 nA | 93.3 nA | ff_hot |
-| Wake-up time, 10 uA p-p on 30 uA | at most 3 us | 1.80 us | ss_cold |
-| Offset 3 us after enable, 3 sigma of 20 samples | within 10 mV | 6.0 mV | ff_hot |
-| Power-down current | at most 5 uA | 0.25 uA | ff_hot |
-| Active supply current | at most 3.2 mA | 1.75 mA | tt |
-| Test path against the optical path, after K | within 1 dB | -0.38 dB | ss_cold |
-| Off-switch leakage at 85 C (stretch) | at most 200 pA | 10.8 pA | ff_cold |
-| Input admittance mismatch, 100 MHz to 1 GHz | at most 1 % | 0.20 % | ff_hot |
+| Bandwidth (-3 dB) | at least 150 MHz | 472 MHz | ss_hot |
+| Input noise current, 1 to 150 MHz | at most 120 nA | 81.1 nA | ff_hot |
+| Wake-up time, 10 uA p-p on 30 uA | at most 3 us | 1.21 us | ss_hot |
+| Offset 3 us after enable, 3 sigma of 20 samples | within 10 mV | -4.8 mV | ff_hot |
+| Power-down current | at most 5 uA | 0.34 uA | ff_hot |
+| Active supply current | at most 3.2 mA | 1.92 mA | tt, 60 uA p-p |
+| Test path against the optical path, after K | within 1 dB | -0.46 dB | ss_cold |
+| Off-switch leakage at 85 C (stretch) | at most 200 pA | not measured | see below |
+| Input admittance mismatch of the channel, 100 MHz to 1 GHz | at most 1 % | 0.14 % | ss_cold |
+| Input admittance mismatch of the drawn core alone | at most 1 % | 0.16 % | ss_cold |
 | Test switches closed outside test mode | 0 | 0 | every corner |
-| Break-before-make gap | at least 1 ns | 50.3 ns | ff_cold |
-| Eye opening at tt, 10 and 60 uA p-p | at least 50 % | 170 % | 60 uA p-p |
+| Break-before-make gap | at least 1 ns | 50.2 ns | ff_hot |
+| Eye opening at tt, 10 and 60 uA p-p | at least 50 % | 168 % | 60 uA p-p |
 | Eye opening at every corner | at least 50 % | 141 % | ff_cold, 60 uA p-p |
-| TIA phase margin | at least 45 deg | 68.9 deg | ss_cold |
-| DC-loop phase margin, dark and at 30 uA | at least 60 deg | 64.6 deg | ff_cold, dark |
-| Bias start-up | at most 1 us | 0.44 us | ss_cold |
-| Wake-up time, 60 uA p-p (project row) | at most 3 us | 3.19 us, unmet | ss_cold |
+| TIA phase margin | at least 45 deg | 65.6 deg | ss_cold |
+| DC-loop phase margin, dark and at 30 uA | at least 60 deg | 68.5 deg | ff_cold, 30 uA |
+| Bias start-up | at most 1 us | 0.46 us | ss_cold |
+| Wake-up time, 60 uA p-p (project row) | at most 3 us | 2.32 us | ss_hot |
+| Supply rejection, dark and at 30 uA (project row) | at most 10 uA/V | 5.4 uA/V | ff_cold, 30 uA |
+| Supply rejection, 3 sigma of 20 samples at tt (project row) | at most 10 uA/V | 4.8 uA/V | tt |
+| Operating-point margins, headers, bleeds, sinks, tails (project rows) | at least 0 mV | 74.7, 90.5, 102, 89.9 mV | ff_hot, ss_cold, ss_hot, ss_cold |
 
 The eye opening is measured against the ideal swing of 74 dBOhm, so a figure above 100 % shows gain beyond
-the specification's minimum. Wake-up at 60 uA p-p misses its limit at ss_cold, and the model, the controller's
-own bench and its OpenROAD flow are not built yet. All of these are listed, with their
-reasons, in [signoff/pending](signoff/pending).
+the specification's minimum. The drawn input core is clean in DRC (KLayout and Magic) and its own extracted
+netlist matches the schematic, but the lvs item of `signoff/input_core.toml` reports the ESD diodes, which
+Magic extracts under the kit's plain diode models while the schematic uses the `_esd` models (see
+[doc/layout.rst](doc/layout.rst)). The leakage bench reads the open switch's current by its schematic device
+name, which the extracted core does not keep, so the stretch row gave no value in this run; the first cut's
+run on the schematic core read 10.8 pA. The model, the controller's own bench and its OpenROAD flow are not
+built yet. Every open item stands, with its reason, in [signoff/pending](signoff/pending).
 
 ## Test path ratio
 
