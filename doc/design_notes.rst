@@ -301,7 +301,7 @@ passives at 1.98 V. The specification's ranges allow other crossings, and ``make
 once at each of them from ``signoff/crossed/illux_crossed.toml``, outside CI, and prints every row's verdict.
 The benches are ac, op, tia_loop, symmetry, startup, wake_dc (nominal sample only, held to the offset limit
 as a check of the systematic offset), powerdown, testpath, modes, dc_loop (dark) and pattern (10 uA p-p).
-A pass takes about 40 minutes on two cores. The sf and fs corners use the kit's models of those names.
+A pass takes 40 to 90 minutes on two cores, as the machine is loaded. The sf and fs corners use the kit's models of those names.
 
 ==================  =======  =======  ===========  ========
 Crossing            Process  VDD (V)  Temperature  Passives
@@ -319,262 +319,179 @@ ff_high_rc_cold     ff       1.98     -20 C        high
 ff_high_rc_hot      ff       1.98     85 C         high
 ==================  =======  =======  ===========  ========
 
-The tables below come from the last pass of ``make crossed`` on the schematic netlists, with the 120 um
-load headers. Five figures miss at four crossings, and every other row holds at every crossing.
+The first pass of ``make crossed`` ran on the schematic before the IBIAS follower sinks and the repaired
+DC-balance loop. It found six misses: the buffer tail margin (op_tail) at sf_162_cold (-76.1 mV), sf_198_cold
+(-45.2 mV) and ff_high_rc_cold (-15.8 mV), the bleed margin (op_bleed) at fs_162_hot (-107.5 mV) and
+ss_low_rc_cold (-1.4 mV), and the test path at fs_162_hot (-1.12 dB against the specification's 1 dB).
+Everything else held. The wider load headers and the IBIAS follower sinks of the input core mended all six
+(see the input core above).
 
-====================  ================  ==========  ======================================================
-Crossing              Row               Figure      Limit
-====================  ================  ==========  ======================================================
-sf_162_cold           op_tail           -71.5 mV    at least 0
-sf_198_cold           op_tail           -41.2 mV    at least 0
-ff_high_rc_cold       op_tail           -10.4 mV    at least 0
-fs_162_hot            op_bleed          -102.8 mV   at least 0
-fs_162_hot            test_path         -1.13 dB    within 1 dB (the specification's)
-====================  ================  ==========  ======================================================
-
-The pass before the header change found the same misses (-76.1, -45.2, -15.8 and -107.5 mV, and -1.12 dB)
-and one more, the bleed at ss_low_rc_cold (-1.4 mV), which the wider headers mended. The operating-point
-misses come from the TIA drain's spread (see the input core above), and the test-path miss comes from the
-bleed miss at the same crossing (see the test mux above). The one mended case, ss with low passives, has
-no locked corner that ``at`` can reach, because ``at`` sets supply and temperature but not passives, and
-the sf and fs crossings have none either. A corner added to ``signoff/illux.toml`` would run every row
-there in CI, so these cases stay in the crossed configuration, and ``make crossed`` repeats them.
-
-The first table gives the channel's figures, and the second the operating-point margins and the blocks'
-own figures.
+The last pass ran on the extracted input core with the repaired loop, before its VINT capacitor became a MIM
+capacitor, and every row held at every crossing. Its figures are below (``make crossed``, extracted core,
+other blocks schematic; the pattern at 10 uA p-p and the loop dark).
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Zt (dBOhm)
-     - Bandwidth (MHz)
+     - BW (MHz)
      - TIA PM (deg)
-     - Loop PM, dark (deg)
-     - Eye, 10 uA p-p (%)
-     - Offset, nominal (mV)
+     - Loop PM (deg)
      - Test path (dB)
-   * - ss_198_cold
-     - 80.3
-     - 442
-     - 69.3
-     - 69.4
-     - 198
-     - 0.16
-     - 0.15
-   * - ff_162_hot
-     - 78.7
-     - 527
-     - 80.3
-     - 72.2
-     - 165
-     - 3.29
-     - -0.12
-   * - sf_162_cold
-     - 79.8
-     - 433
-     - 73.2
-     - 70.5
-     - 189
-     - -0.62
-     - -0.02
-   * - sf_162_hot
-     - 79.1
-     - 528
-     - 78.5
-     - 72.1
-     - 170
-     - 0.42
-     - -0.11
-   * - sf_198_cold
-     - 80.0
-     - 426
-     - 73.2
-     - 69.3
-     - 191
-     - 0.21
-     - 0.23
-   * - fs_162_cold
-     - 79.7
-     - 435
-     - 74.2
-     - 71.3
-     - 191
-     - 0.81
-     - -0.30
-   * - fs_162_hot
-     - 78.5
-     - 505
-     - 83.6
-     - 75.0
-     - 169
-     - 3.94
-     - -1.13
-   * - fs_198_hot
-     - 79.1
-     - 534
-     - 78.7
-     - 72.2
-     - 172
-     - 3.20
-     - 0.04
-   * - ss_low_rc_cold
-     - 78.2
-     - 597
-     - 72.4
-     - 69.3
-     - 153
-     - 0.24
-     - -0.33
-   * - ff_high_rc_cold
-     - 79.7
-     - 426
-     - 75.2
-     - 67.3
-     - 186
-     - 0.26
-     - 0.28
-   * - ff_high_rc_hot
-     - 80.5
-     - 402
-     - 78.0
-     - 70.8
-     - 206
-     - 5.06
-     - 0.12
-
-.. list-table::
-   :header-rows: 1
-
-   * - Crossing
+     - Eye (%)
      - Header (mV)
      - Bleed (mV)
      - Sink (mV)
      - Tail (mV)
-     - Symmetry (%)
-     - Start-up (us)
+     - Offset (mV)
      - Power-down (uA)
-     - BBM gap (ns)
-     - Closed outside test
-     - Lit PD over VDD (mV)
    * - ss_198_cold
-     - 83
-     - 523
-     - 176
-     - 40
-     - 0.07
-     - 0.40
-     - 0.000
-     - 50.3
-     - 0
-     - 36
-   * - ff_162_hot
-     - 63
-     - 110
-     - 57
-     - 194
-     - 0.24
-     - 0.36
-     - 0.129
-     - 50.4
-     - 0
-     - 37
-   * - sf_162_cold
-     - 79
-     - 382
-     - 83
-     - -72
+     - 80.1
+     - 538
+     - 63.1
+     - 73.1
      - 0.03
-     - 0.46
-     - 0.000
-     - 50.7
-     - 0
-     - 47
-   * - sf_162_hot
-     - 78
-     - 131
-     - 68
-     - 178
-     - 0.05
-     - 0.37
-     - 0.023
-     - 50.5
-     - 0
-     - 46
-   * - sf_198_cold
-     - 79
-     - 726
-     - 97
-     - -41
-     - 0.03
-     - 0.38
-     - 0.000
-     - 50.4
-     - 0
-     - 36
-   * - fs_162_cold
-     - 87
-     - 162
-     - 159
-     - 32
-     - 0.38
-     - 0.44
-     - 0.000
-     - 50.5
-     - 0
-     - 36
-   * - fs_162_hot
-     - 86
-     - -103
-     - 135
-     - 297
-     - 0.48
-     - 0.35
-     - 0.070
-     - 50.5
-     - 0
-     - 39
-   * - fs_198_hot
-     - 84
-     - 216
-     - 163
-     - 348
-     - 0.44
-     - 0.34
-     - 0.111
-     - 50.3
-     - 0
-     - 31
-   * - ss_low_rc_cold
+     - 190
      - 82
-     - 7
-     - 194
-     - 147
+     - 444
+     - 170
+     - 107
      - 0.07
-     - 0.41
-     - 0.000
-     - 50.6
-     - 0
-     - 46
-   * - ff_high_rc_cold
-     - 60
-     - 688
-     - 90
-     - -10
-     - 0.11
-     - 0.40
-     - 0.002
-     - 50.3
-     - 0
-     - 29
-   * - ff_high_rc_hot
-     - 64
-     - 678
-     - 44
-     - 57
+     - 0.001
+   * - ff_162_hot
+     - 78.9
+     - 569
+     - 76.7
+     - 76.5
+     - -0.15
+     - 168
+     - 77
+     - 217
+     - 77
+     - 114
+     - -1.20
+     - 0.211
+   * - sf_162_cold
+     - 79.4
+     - 512
+     - 66.8
+     - 74.0
+     - -0.14
+     - 178
+     - 80
+     - 286
+     - 67
+     - 11
      - 0.21
-     - 0.36
-     - 0.248
-     - 50.2
-     - 0
-     - 31
+     - 0.000
+   * - sf_162_hot
+     - 79.3
+     - 589
+     - 72.2
+     - 74.8
+     - -0.16
+     - 174
+     - 74
+     - 239
+     - 80
+     - 81
+     - -0.06
+     - 0.023
+   * - sf_198_cold
+     - 79.8
+     - 498
+     - 65.9
+     - 71.8
+     - 0.12
+     - 183
+     - 78
+     - 644
+     - 85
+     - 29
+     - 0.13
+     - 0.001
+   * - fs_162_cold
+     - 79.2
+     - 499
+     - 71.3
+     - 77.9
+     - -0.56
+     - 180
+     - 87
+     - 64
+     - 150
+     - 117
+     - -0.08
+     - 0.001
+   * - fs_162_hot
+     - 79.1
+     - 553
+     - 78.0
+     - 78.4
+     - -0.56
+     - 178
+     - 82
+     - 14
+     - 158
+     - 190
+     - -4.39
+     - 0.356
+   * - fs_198_hot
+     - 79.4
+     - 597
+     - 73.9
+     - 76.9
+     - -0.07
+     - 180
+     - 79
+     - 362
+     - 187
+     - 216
+     - -3.96
+     - 0.425
+   * - ss_low_rc_cold
+     - 78.4
+     - 663
+     - 67.3
+     - 74.5
+     - -0.43
+     - 154
+     - 80
+     - 25
+     - 199
+     - 130
+     - 0.03
+     - 0.000
+   * - ff_high_rc_cold
+     - 79.4
+     - 480
+     - 69.9
+     - 72.9
+     - 0.19
+     - 178
+     - 81
+     - 618
+     - 83
+     - 67
+     - 0.11
+     - 0.002
+   * - ff_high_rc_hot
+     - 80.3
+     - 456
+     - 73.3
+     - 75.9
+     - -0.02
+     - 203
+     - 80
+     - 651
+     - 42
+     - 94
+     - -1.52
+     - 0.338
+
+That pass did not run the wake-up. A reading of the repaired loop ran it at 60 uA p-p at fs and sf with
+1.62 V and -20 C, where it took 2.33 and 2.18 us against 1.42 us at ss_cold (see F2 in the design review),
+and ``make crossed`` now runs it at every crossing. No crossing can be held as a row of
+``signoff/illux.toml``, because ``at`` sets supply and temperature but not process or passives, and a corner
+added there would run every row at it in CI. ``make crossed`` repeats the whole pass.
