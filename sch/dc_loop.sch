@@ -413,7 +413,7 @@ C {lab_pin.sym} 1380 2100 0 0 {name=lMRV_g lab=RUN}
 C {lab_pin.sym} 1420 2100 0 1 {name=lMRV_b lab=VDD}
 C {lab_pin.sym} 1420 2070 0 1 {name=lMRV_s lab=VB}
 C {lab_pin.sym} 1420 2130 0 1 {name=lMRV_d lab=VINT}
-T {holds VINT at the replica level until the bias is ready, so MCV wakes at the reference current} 1460 2090 0 0 0.2 0.2 {}
+T {pulls VINT toward the replica level until the bias is ready. At ss_cold its threshold with body effect exceeds VB and it stays off, which costs about 0.25 us of wake-up (F1 in the design review)} 1460 2090 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 2100 0 0 {name=MS8 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1780 2100 0 0 {name=lMS8_g lab=RUN}
 C {lab_pin.sym} 1820 2100 0 1 {name=lMS8_b lab=VSS}
