@@ -246,6 +246,13 @@ Test path at fs, 1.62 V, 85 C
 Benches
 -------
 
+CI over its 30-minute aim
+   ``.ci/run`` on a clean clone took 1,969 s on eight otherwise idle cores, of which the channel's spec check
+   took 1,901 s, against the 30 minutes that CI aims at (the first cut's run took 912 s). The wake bench now
+   takes 8 to 11 minutes a run on the extracted core and the repaired loop, against about 150 s on the first
+   cut, and its five runs at 60 uA p-p start last. Shortening the wake record or its time step is the change
+   to make next.
+
 Probes lost on the extracted core
    Once the channel ran on the extracted core, the op bench gave no value, because Magic named the header
    and follower nets after their coordinates. The layout now labels VHA, VHB, SA and SB on metal in the top
