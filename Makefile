@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := input_core rail_clamp buffer dc_loop test_mux bias
 NETLISTS := $(BLOCKS:%=build/sch/%.spice)
 
-.PHONY: all deps netlists rtl stim test pattern layout picture crossed clean
+.PHONY: all deps netlists rtl stim test pattern layout picture plots crossed clean
 
 all: netlists layout rtl stim
 
@@ -87,6 +87,23 @@ test: deps stim
 # The channel passing the pattern at tt, printing its eye
 pattern: deps all
 	signoff sim signoff/illux.toml pattern --corner tt
+
+# Datasheet curves, outside CI, from runs made here: transimpedance at three
+# corners, supply rejection, the eye and the wake-up record at tt
+PLOTS := build/plots
+SIM_PLOT = signoff sim signoff/illux.toml
+
+plots: deps all picture
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet --no-cache-dir matplotlib
+	rm -rf $(PLOTS)
+	for corner in tt ss_hot ff_cold; do \
+	  $(SIM_PLOT) ac --corner $$corner -j 1 --out $(PLOTS)/ac_$$corner || exit 1; done
+	$(SIM_PLOT) supply --corner tt --at iavg=0 --samples 0 -j 1 --out $(PLOTS)/supply_tt_dark
+	$(SIM_PLOT) supply --corner tt --at iavg=30e-6 --samples 0 -j 1 --out $(PLOTS)/supply_tt_lit
+	$(SIM_PLOT) supply --corner ff_cold --at iavg=30e-6 --samples 0 -j 1 --out $(PLOTS)/supply_ff_cold_lit
+	$(SIM_PLOT) pattern --corner tt --at ipp=10e-6 -j 1 --out $(PLOTS)/pattern_tt
+	$(SIM_PLOT) wake --corner tt --at ipp=10e-6 -j 1 --out $(PLOTS)/wake_tt
+	$(PYTHON) scripts/plots.py $(PLOTS) doc
 
 # Crossings of process, supply, temperature and passives, outside CI
 CROSSED := signoff/crossed/illux_crossed.toml

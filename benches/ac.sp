@@ -19,5 +19,9 @@ echo "bw_mhz = $&bw_mhz"
 meas ac peak_dbohm max zt from=10e6 to=3e9
 let peaking_db = peak_dbohm - zt_dbohm
 echo "peaking_db = $&peaking_db"
+
+* keep the curve for the datasheet
+set wr_singlescale
+wrdata zt_curve.txt zt
 .endc
 .end

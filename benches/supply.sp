@@ -26,5 +26,9 @@ let zt_ohm = (v(outp) - v(outn)) * 1e6
 let sensitivity = 1e6 * mag(ac1.from_supply) / mag(zt_ohm)
 let supply_ua_per_v = vecmax(sensitivity)
 echo "supply_ua_per_v = $&supply_ua_per_v"
+
+* keep the curve for the datasheet
+set wr_singlescale
+wrdata supply_curve.txt sensitivity
 .endc
 .end

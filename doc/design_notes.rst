@@ -250,8 +250,10 @@ CI over its 30-minute aim
    ``.ci/run`` on a clean clone took 1,969 s on eight otherwise idle cores, of which the channel's spec check
    took 1,901 s, against the 30 minutes that CI aims at (the first cut's run took 912 s). The wake bench now
    takes 8 to 11 minutes a run on the extracted core and the repaired loop, against about 150 s on the first
-   cut, and its five runs at 60 uA p-p start last. Shortening the wake record or its time step is the change
-   to make next.
+   cut, and its five runs at 60 uA p-p start last. The wake deck's 50 ps step bound set the pace (128,000
+   steps over 6.4 us). With a 0.2 ns bound and the record ended at 4.6 us, which still leaves 4.4 us (about
+   seven pattern periods) after enable, the run at ss_hot with 60 uA p-p took about 4 minutes beside other
+   work and read the same 2.29 us as with a 0.1 ns bound (signoff sim, extracted core).
 
 Probes lost on the extracted core
    Once the channel ran on the extracted core, the op bench gave no value, because Magic named the header
