@@ -261,7 +261,10 @@ Probes lost on the extracted core
    cell, and the op bench reads them as before. The leakage bench reads the open switch MS1A's drain current
    by its device name, which the extracted core does not keep, so the stretch row switch_leakage gave no
    value in the whole run on the extracted core (the first cut's run on the schematic read 10.8 pA at
-   ff_cold). The bench still has to be rewritten around a quantity that survives extraction.
+   ff_cold). The leakage bench is now a command, ``scripts/leakage_bench.py``, which finds the one
+   nfet_01v8 of the input core whose gate is SW_INJ and whose drain or source is PD in the run's own
+   netlist, puts its name into ``benches/leakage.sp`` and runs that deck. On the extracted core at tt and
+   85 C it read 2.17 pA (signoff sim, device x122).
 
 Input noise read four times too high
    The first noise deck squared the totals of ``.noise``. ngspice reports those totals as rms values, so the
