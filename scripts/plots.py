@@ -84,11 +84,11 @@ def plot_wake(runs, out):
     times, output, enable = read_columns(find_one(f"{runs}/wake_tt/spec/wake/*/wake.txt"), ("time", "output", "enable"))
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     axes.plot(times * 1e6, output * 1e3, linewidth=0.3, label="OUTP - OUTN")
-    axes.plot(times * 1e6, enable * 100, linewidth=0.8, label="EN (x 100)")
+    axes.plot(times * 1e6, enable * 100, linewidth=0.8, label="EN (V x 100)")
     axes.set_xlabel("Time (us)")
     axes.set_ylabel("mV")
     axes.grid(True, linewidth=0.3)
-    axes.legend(loc="lower right")
+    axes.legend(loc="upper right")
     save(figure, f"{out}/plot_wake.png")
 
 
