@@ -6,9 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := input_core rail_clamp buffer dc_loop test_mux bias
 NETLISTS := $(BLOCKS:%=build/sch/%.spice)
 
-.PHONY: all deps netlists rtl stim test pattern layout picture crossed clean
+.PHONY: all deps netlists rtl stim flow test pattern layout picture crossed clean
 
-all: netlists layout rtl stim
+all: netlists layout rtl stim flow
 
 netlists: $(NETLISTS)
 
@@ -67,6 +67,13 @@ rtl: build/rtl/test_controller.vvp
 build/rtl/test_controller.vvp: rtl/test_controller.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s test_controller_cosim -o $@ $<
+
+flow: build/flow/test_controller.spice
+
+# Route the controller through the stock flow and convert its gates for the powerdown bench
+FLOW_SOURCES := rtl/test_controller.sv $(wildcard flow/*) scripts/gate_netlist.py
+build/flow/test_controller.spice: $(FLOW_SOURCES)
+	flow/run.sh
 
 stim: build/stim/prbs7.pwl
 
