@@ -243,6 +243,63 @@ Test path at fs, 1.62 V, 85 C
    follower into the test pad lost 0.21 dB more. With the IBIAS follower sinks of the input core the bench
    reads -0.56 dB there and -0.07 dB at tt (extracted core). K is not recomputed.
 
+Controller flow
+---------------
+
+The controller is synthesised, placed and routed by the stock OpenROAD flow for sky130hd. ``make flow``, which
+``make all`` runs, calls ``flow/run.sh``, which runs the flow's Makefile on ``flow/config.mk`` and writes
+everything under ``build/flow``. The run takes about two minutes on two threads. It then writes the routed
+gates with their supplies, tap and fill cells included, and converts them with ``scripts/gate_netlist.py``
+into ``build/flow/test_controller.spice``, a subcircuit with the ports of the behavioural controller.
+
+==========================  ===========================================================================
+Setting                     Value
+==========================  ===========================================================================
+Clock                       TCK, 50 ns (20 MHz), uncertainty 0.2 ns for setup and 0.1 ns for hold
+Inputs                      TDI, TMODE, EN and READY from the falling edge of TCK, 0 to 5 ns, 0.5 ns edges
+Outputs                     CTL lines, 0 to 10 ns before the rising edge, 20 fF each
+Corners                     slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty
+Floorplan                   30% core utilisation, placement density 0.55
+Repair                      after the tree, from the SDC read again, with 0.2 ns setup and 0.1 ns hold margin
+==========================  ===========================================================================
+
+The kit has no fast view at 1.98 V, so the fast corner is 30 mV under the top of the supply range. The
+slow view at 1.60 V lies 20 mV under its bottom, and both views lie beyond the specification's -20 to 85 C.
+
+The flow bench (``scripts/flow_figures.py``) counts the detailed router's last violation count, checked
+against its DRC report, and the antenna nets that the route step's final check finds. It then loads the
+routed design in OpenROAD once for each corner, with that corner's Liberty, the flow's extracted SPEF, the
+project's SDC and a 5% derate on early and late paths, and takes the worst setup and hold slack, recovery
+and removal included. ``signoff sim signoff/illux.toml flow`` on the build of ``make flow`` gave the figures
+below.
+
+===============================  ===========================================
+Figure                           Value
+===============================  ===========================================
+Routing and antenna violations   0
+Worst setup slack                17.46 ns (slow corner, TDI to the pending mode)
+Worst hold slack                 0.121 ns (fast corner, between shift stages)
+Logic cells                      59, of which 20 are flip-flops and 8 port buffers
+Tap cells                        28
+Standard-cell area               896 um2, taps included
+Core and die area                2,255 um2 and 2,650 um2
+===============================  ===========================================
+
+Controller leakage in power-down
+   The powerdown bench runs the channel with the routed controller's gates as transistors, TCK, TDI and
+   TMODE driven low through the bench drivers, and the controller's supply through a 0 V source so that
+   its share is printed as ``controller_ua``. At ff_hot the channel drew 0.3515 uA, against 0.34 uA with
+   the controller lines tied low, and the controller drew 12.9 nA of that. The other corners read 1.07 nA
+   (tt), 0.75 nA (ss_cold), 0.83 nA (ss_hot) and 1.8 nA (ff_cold). The flow's fast Liberty at 100 C
+   (ff_100C_1v95) gives 1.13 uW, about 0.58 uA, for the same block, so the plan's 0.5 uA budget came from
+   Liberty figures that lie well above the kit's transistor models.
+
+Standard cells without junction areas
+   The kit's standard-cell SPICE gives its transistors no drain and source areas, and signoff supplies
+   those cells in place of the copies in the generated netlist. A copy of the controller whose transistors
+   had the areas of one finger each (0.29 um of diffusion) was run alone in ngspice at ff, 1.98 V, 85 C,
+   outside CI, and drew 13.2 nA against 13.0 nA without them, so the omission is small.
+
 Benches
 -------
 
