@@ -288,8 +288,8 @@ Core and die area                2,255 um2 and 2,650 um2
 Controller leakage in power-down
    The powerdown bench runs the channel with the routed controller's gates as transistors, TCK, TDI and
    TMODE driven low through the bench drivers, and the controller's supply through a 0 V source so that
-   its share is printed as ``controller_ua``. At ff_hot the channel drew 0.3515 uA, against 0.34 uA with
-   the controller lines tied low, and the controller drew 12.9 nA of that. The other corners read 1.07 nA
+   its share is printed as ``controller_ua``. At ff_hot the channel drew 0.350 uA, against 0.34 uA with
+   the controller lines tied low, and the controller drew 11.4 nA of that. The other corners read 1.07 nA
    (tt), 0.75 nA (ss_cold), 0.83 nA (ss_hot) and 1.8 nA (ff_cold). The flow's fast Liberty at 100 C
    (ff_100C_1v95) gives 1.13 uW, about 0.58 uA, for the same block, so the plan's 0.5 uA budget came from
    Liberty figures that lie well above the kit's transistor models.
@@ -298,7 +298,8 @@ Standard cells without junction areas
    The kit's standard-cell SPICE gives its transistors no drain and source areas, and signoff supplies
    those cells in place of the copies in the generated netlist. A copy of the controller whose transistors
    had the areas of one finger each (0.29 um of diffusion) was run alone in ngspice at ff, 1.98 V, 85 C,
-   outside CI, and drew 13.2 nA against 13.0 nA without them, so the omission is small.
+   outside CI, and drew 13.2 nA against 13.0 nA without them, so the omission is small. That deck tied the
+   inputs to ground directly and did not carry the bench's options, so its figures differ from the bench's.
 
 Benches
 -------
