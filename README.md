@@ -74,8 +74,7 @@ netlist matches the schematic, but the lvs item of `signoff/input_core.toml` rep
 Magic extracts under the kit's plain diode models while the schematic uses the `_esd` models (see
 [doc/layout.rst](doc/layout.rst)). The leakage bench reads the open switch's current by its schematic device
 name, which the extracted core does not keep, so the stretch row gave no value in this run; the first cut's
-run on the schematic core read 10.8 pA. The model, the controller's own bench and its OpenROAD flow are not
-built yet. Every open item stands, with its reason, in [signoff/pending](signoff/pending).
+run on the schematic core read 10.8 pA. The model and the controller's own bench are not built yet. Every open item stands, with its reason, in [signoff/pending](signoff/pending).
 
 ## Test path ratio
 
@@ -91,7 +90,8 @@ constant.
 ## Getting started
 
 The project needs the SKY130 kit under `PDK_ROOT`, xschem, Magic, ngspice with XSPICE and d_cosim, Icarus
-Verilog, Python 3 with NumPy and pytest, and `signoff`, the project's sign-off command, which runs KLayout and
+Verilog, the OpenROAD flow scripts under `FLOW_HOME` with OpenROAD, Yosys and KLayout, Python 3 with NumPy
+and pytest, and `signoff`, the project's sign-off command, which runs KLayout and
 netgen for the drawn input core. Only a run whose last line reads
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed stands in signoff/pending.
 
@@ -104,7 +104,8 @@ Run the tests of the measurement scripts and the stimulus generator:
     make test
 
 Both install the Python packages they import. `make all` builds every netlist, the drawn input core and its
-extracted netlist, the controller for d_cosim and the stimulus. `signoff run signoff/illux.toml` runs every
+extracted netlist, the controller for d_cosim, the stimulus, and the controller routed by the OpenROAD flow
+with its gates as a SPICE subcircuit for the powerdown bench (`make flow`, about two minutes). `signoff run signoff/illux.toml` runs every
 bench at every corner, and `signoff run signoff/input_core.toml` checks the drawn core alone (DRC, LVS,
 extraction and its balance bench). `.ci/run` does all of this from a clean clone.
 
