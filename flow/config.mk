@@ -10,7 +10,6 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = $(FLOW_DIR)/../rtl/test_controller.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/test_controller.sdc
-export CONTROLLER_SDC = $(SDC_FILE)
 
 # Share the machine
 export NUM_CORES = 2
@@ -27,6 +26,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.2
 
 # Repair timing after the tree from the SDC read again, so the ports count
-# from the built tree's latency
+# from the built tree's latency. The flow has unset SDC_FILE by then, so the
+# path travels under a name of its own.
 export SKIP_CTS_REPAIR_TIMING = 1
+export CONTROLLER_SDC = $(SDC_FILE)
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
