@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := input_core rail_clamp buffer dc_loop test_mux bias
 NETLISTS := $(BLOCKS:%=build/sch/%.spice)
 
-.PHONY: all deps netlists rtl stim test pattern layout picture crossed clean
+.PHONY: all deps netlists rtl stim test pattern layout picture crossed model-prbs clean
 
 all: netlists layout rtl stim
 
@@ -114,6 +114,20 @@ build/crossed/%.log:
 	-@signoff sim $(CROSSED) dc_loop --corner $* -j 1 --at iavg=0 --out build/crossed/$*/dc_loop >> $@ 2>&1
 	-@signoff sim $(CROSSED) pattern --corner $* -j 1 --at ipp=10e-6 --out build/crossed/$*/pattern >> $@ 2>&1
 	-@signoff sim $(CROSSED) wake --corner $* -j 1 --at ipp=60e-6 --out build/crossed/$*/wake >> $@ 2>&1
+
+# One PRBS15 period through the model at 10 and 60 uA p-p on 30 uA, outside CI, with
+# parameters fitted at tt and where the DC-balance loop is slowest (ss_hot) and fastest (ff_cold)
+PRBS_CORNERS := tt ss_hot ff_cold
+
+model-prbs: deps all
+	@for corner in $(PRBS_CORNERS); do \
+	  echo "model-prbs: fitting at $$corner"; \
+	  signoff sim signoff/illux.toml model --corner $$corner -j 1 --out build/model/$$corner > build/model-$$corner.log 2>&1 || \
+	    { cat build/model-$$corner.log; exit 1; }; \
+	  grep '^model ' build/model-$$corner.log; \
+	done
+	$(PYTHON) model/prbs.py $(foreach corner,$(PRBS_CORNERS),$(corner)=build/model/$(corner)/spec/model/$(corner)/model_params.txt) \
+	  --out build/model/prbs --jobs 2
 
 clean:
 	rm -rf build

@@ -11,8 +11,8 @@ module prbs_tb;
     real  iph, outp, outn, test;
     logic en, ibias_on, tck, tdi, tmode;
 
-    real   ipp, average, start_ns, position, offset, level;
-    int    total, file, bits_file, k, steps;
+    real   ipp, average, start_ns, offset_ns, level, previous, next;
+    int    total, file, bits_file, k, j, per_bit;
     string path, bits_path;
     logic  pattern [];
     logic [14:0] state;
@@ -21,24 +21,6 @@ module prbs_tb;
                        .outp(outp), .outn(outn), .test(test));
 
     // Level of the photocurrent, 0 to 1, with linear edges centred on each bit boundary
-    int  boundary, bit_index;
-    real boundary_ns;
-
-    function real light(real t_ns);
-        if (t_ns < start_ns - RAMP_NS / 2)
-            return 0.5;
-        boundary = int'($floor((t_ns - start_ns) / BIT_NS + 0.5));
-        boundary_ns = start_ns + boundary * BIT_NS;
-        if (t_ns > boundary_ns - RAMP_NS / 2 && t_ns < boundary_ns + RAMP_NS / 2 && boundary < total) begin
-            if (boundary == 0)
-                return 0.5 + (pattern[0] - 0.5) * (t_ns - boundary_ns + RAMP_NS / 2) / RAMP_NS;
-            return pattern[boundary - 1] + (real'(pattern[boundary]) - pattern[boundary - 1]) *
-                   (t_ns - boundary_ns + RAMP_NS / 2) / RAMP_NS;
-        end
-        bit_index = int'($floor((t_ns - start_ns) / BIT_NS));
-        return bit_index < total ? pattern[bit_index] : pattern[total - 1];
-    endfunction
-
     initial begin
         if (!($value$plusargs("ipp=%f", ipp) && $value$plusargs("average=%f", average) &&
               $value$plusargs("start_ns=%f", start_ns) && $value$plusargs("bits=%d", total) &&
@@ -75,16 +57,31 @@ module prbs_tb;
         iph = average;
         $display("prbs_tb: %0d bits of %g A p-p on %g A from %g ns", total, ipp, average, start_ns);
 
-        // Drive the pattern and record the difference every other step from its start
-        steps = 0;
-        while ($realtime < start_ns + total * BIT_NS) begin
-            #(model.STEP_NS);
-            iph = average + ipp * (light($realtime) - 0.5);
-            steps++;
-            if ($realtime >= start_ns && steps % 2 == 0)
-                $fwrite(file, "%.6e %.6e\n", $realtime * 1e-9, outp - outn);
-            if (steps % 1000000 == 0)
-                $display("prbs_tb: %0.1f us", $realtime / 1e3);
+        // Hold the average until the pattern starts
+        per_bit = int'(BIT_NS / model.STEP_NS);
+        if (per_bit < 1 || $abs(per_bit * model.STEP_NS - BIT_NS) > 1e-6)
+            $fatal(1, "prbs_tb: a bit of %g ns must hold a whole number of %g ns steps (%0d)", BIT_NS, model.STEP_NS, per_bit);
+        #(start_ns);
+
+        // Drive each bit with linear edges centred on its boundaries, and record every other step
+        for (k = 0; k < total; k++) begin
+            previous = k == 0 ? 0.5 : pattern[k - 1];
+            level = pattern[k];
+            next = k == total - 1 ? level : pattern[k + 1];
+            for (j = 0; j < per_bit; j++) begin
+                offset_ns = j * model.STEP_NS;
+                if (offset_ns < RAMP_NS / 2)
+                    iph = average + ipp * (previous + (level - previous) * (offset_ns + RAMP_NS / 2) / RAMP_NS - 0.5);
+                else if (offset_ns > BIT_NS - RAMP_NS / 2)
+                    iph = average + ipp * (level + (next - level) * (offset_ns - BIT_NS + RAMP_NS / 2) / RAMP_NS - 0.5);
+                else
+                    iph = average + ipp * (level - 0.5);
+                if (j % 2 == 0)
+                    $fwrite(file, "%.6e %.6e\n", $realtime * 1e-9, outp - outn);
+                #(model.STEP_NS);
+            end
+            if (k % 4096 == 4095)
+                $display("prbs_tb: %0d bits", k + 1);
         end
         $fclose(file);
         $display("prbs_tb: done at %0.1f us", $realtime / 1e3);
