@@ -502,3 +502,83 @@ That pass did not run the wake-up. A reading of the repaired loop ran it at 60 u
 and ``make crossed`` now runs it at every crossing. No crossing can be held as a row of
 ``signoff/illux.toml``, because ``at`` sets supply and temperature but not process or passives, and a corner
 added there would run every row at it in CI. ``make crossed`` repeats the whole pass.
+
+Real-number model
+-----------------
+
+``model/illux_model.sv`` is a timed real-number model of the whole channel. It runs the controller's own
+RTL, and every figure it uses is read at time 0 from the parameter file named by ``+model_params``. The
+model bench (``python3 model/fit.py``) writes that file at each corner from small ngspice decks of its own,
+run on the netlist that signoff gives, so the input core is its extraction and the other blocks are
+schematics. The table lists what each deck fits.
+
+=========  ===========================================================  ==========================================
+Deck       Circuit                                                      Fitted
+=========  ===========================================================  ==========================================
+front      input core with the bench photodiodes and pads, buffer,      each TIA half as a pole pair (light to DA,
+           bias, test mux and clamp, the loop closed at DC and opened   dark dummy to DB), the loop's integrator
+           for AC by a 1 MH and 1 F break in its sense lines            gain and sense pole in slow mode and with
+                                                                        the acquire timer held, VCTL per amp,
+                                                                        the steering range
+buffer     buffer from the TIA drains' operating point, 100 fF, the     each output side as its own pole pair
+           idle test followers and the loop's sense network
+mux        test mux with the input core's T-switch, 5 pF on TEST        follower gain and pole, the loop
+                                                                        readout at nine VCTL levels and its
+                                                                        pole, the injected current
+wake       dark channel on its bench, EN rising at 0.2 us               power-down levels, READY delay, length
+                                                                        of fast acquire
+channel    whole channel on the ac bench's fixture, AC at 10 MHz        the transistors' transimpedance
+=========  ===========================================================  ==========================================
+
+Each pole pair is stepped exactly (the matrix exponential of its state), so it is stable at any step, and
+the model runs at a fixed step of 50 ps. The model refuses a step longer than a tenth of the period of any
+dominant fitted pole. The fastest of those is the TIA pair near 1 GHz at ff_cold, which gives 0.05, and
+the 0.5 ns data edges get ten steps. The DC-balance loop integrates OUTP - OUTN through its sense pole into
+a steering current limited to the fitted tail (about +/- 59 uA), reset until READY and run at its acquire
+gain for the fitted time after READY. The model has no offset and no mismatch, and its TIA halves are
+linear about the dark operating point.
+
+The buffer's pole pair is fitted from 5 MHz up. Below the 3 MHz corner of the loop's sense network that
+network no longer loads the outputs, and a fit that started at 1 MHz read the buffer 0.2 to 0.3 dB above
+its gain in the data band, which put error_db at 0.19 to 0.34 dB. A single buffer pole fitted over the
+same band read 0.3 dB high as well, because the buffer has more phase than one pole.
+
+The model bench prints error_db, the model's differential transimpedance at 10 MHz less that of the
+transistors. These figures come from ``signoff sim signoff/illux.toml model -j 2``, the model against the
+channel as signoff ran it, input core extracted and other blocks schematic.
+
+=========  ===============  ===============  ========  ===============
+Corner     Model (dBOhm)    Channel (dBOhm)  error_db  Loop unity gain
+=========  ===============  ===============  ========  ===============
+tt         79.50            79.48            0.023     409 kHz
+ss_cold    79.73            79.68            0.044     344 kHz
+ss_hot     80.77            80.75            0.015     281 kHz
+ff_cold    78.03            78.04            -0.002    590 kHz
+ff_hot     79.15            79.12            0.028     456 kHz
+=========  ===============  ===============  ========  ===============
+
+The loop's unity gain in that table is the model's integrator gain times the channel's transimpedance.
+Its slowest and fastest corners (ss_hot and ff_cold) are the ones that ``make model-prbs`` uses.
+
+Running a long pattern through the model
+   ``make model-prbs`` fits the model at tt, ss_hot and ff_cold through the model bench, then runs one
+   whole PRBS15 period (32767 bits at 200 Mb/s after 127 bits of lead-in) at 10 and 60 uA p-p on 30 uA
+   through each. It reports the vertical eye opening as ``scripts/eye.py`` measures it, against the ideal
+   74 dBOhm swing, and the worst baseline wander, which is the largest drift between the first and the
+   last bit of one run of equal bits, in percent of the settled swing. Each run takes about two minutes of
+   one core, and the target runs two at a time.
+
+   The last run of ``make model-prbs`` gave the figures below. They come from the model, not from the
+   transistors. Each eye is above 100 % because the channel's transimpedance lies 4 to 7 dB above the
+   74 dBOhm ideal. The runs at 10 and 60 uA p-p give the same percentages because the model is linear
+   about its operating point and 30 uA of average stays inside the steering range, so the figures say
+   nothing about compression at 60 uA p-p. The worst run at every corner is the run of fifteen ones near
+   the end of the period.
+
+   =========  ===========  ========  =========  ===================
+   Fitted at  Loop unity   ipp (uA)  Eye (%)    Worst wander (%)
+   =========  ===========  ========  =========  ===================
+   tt         409 kHz      10, 60    127.4      4.63
+   ss_hot     281 kHz      10, 60    154.7      3.59
+   ff_cold    590 kHz      10, 60    98.6       6.80
+   =========  ===========  ========  =========  ===================

@@ -111,6 +111,8 @@ extraction and its balance bench). `.ci/run` does all of this from a clean clone
 Two more targets stay out of CI. `make crossed` runs the short benches once at eleven crossings of process,
 supply, temperature and passives that the locked corners leave out, from `signoff/crossed/illux_crossed.toml`,
 and prints a table of verdicts. `make picture` draws `doc/input_core_layout.png` from the built layout.
+`make model-prbs` fits the real-number model at tt, ss_hot and ff_cold and runs one PRBS15 period through
+it (see the model section of `doc/design_notes.rst`).
 
 ## Repository
 
@@ -120,6 +122,7 @@ and prints a table of verdicts. `make picture` draws `doc/input_core_layout.png`
 | layout/ | Magic Tcl script that draws the input core |
 | spice/ | hand-written channel above the leaves, and the controller's d_cosim wrapper |
 | rtl/ | test controller in SystemVerilog |
+| model/ | real-number SystemVerilog model of the channel, its fit from block simulations and its benches |
 | benches/ | ngspice decks, one per bench, and the bench photodiode and fixture in benches/lib/ |
 | scripts/ | measurement scripts that benches run after ngspice |
 | stim/ | PRBS7 stimulus generator |
