@@ -33,8 +33,10 @@ module test_controller (
     logic        changing_next;
     logic        open_next;
 
-    // Hold reset until the tester, enable and bias all agree
-    assign reset_n = TMODE & EN & READY;
+    // Hold reset until the tester, enable and bias all agree. An always_comb
+    // runs once after every process has started, so a reset already low at
+    // time zero still reaches the flops as an edge and leaves none unknown.
+    always_comb reset_n = TMODE & EN & READY;
 
     // Match the key, the code and its complement as the last bit arrives
     assign shift_next  = {shift, TDI};
