@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := input_core rail_clamp buffer dc_loop test_mux bias
 NETLISTS := $(BLOCKS:%=build/sch/%.spice)
 
-.PHONY: all deps netlists rtl stim test pattern layout picture crossed clean
+.PHONY: all deps netlists rtl stim test pattern logic layout picture crossed clean
 
 all: netlists layout rtl stim
 
@@ -67,6 +67,12 @@ rtl: build/rtl/test_controller.vvp
 build/rtl/test_controller.vvp: rtl/test_controller.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -s test_controller_cosim -o $@ $<
+
+# Controller bench and reset test around the channel model, given the model's
+# parameter file in MODEL_PARAMS or ILLUX_MODEL_PARAMS
+MODEL_PARAMS ?=
+logic: rtl
+	bash tb/run.sh $(MODEL_PARAMS)
 
 stim: build/stim/prbs7.pwl
 
