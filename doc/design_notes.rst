@@ -502,3 +502,55 @@ That pass did not run the wake-up. A reading of the repaired loop ran it at 60 u
 and ``make crossed`` now runs it at every crossing. No crossing can be held as a row of
 ``signoff/illux.toml``, because ``at`` sets supply and temperature but not process or passives, and a corner
 added there would run every row at it in CI. ``make crossed`` repeats the whole pass.
+
+Test controller
+---------------
+
+The controller's bench (``tb/controller_tb.sv``) runs around the channel model and drives the tester pins
+as a tester does, with TCK at 20 MHz and TDI and TMODE changed on the falling edge. A reference frame
+detector in the bench predicts every output after each rising edge, including the open period of a mode
+change and the chopper's toggle in GAIN, and any difference is a failure. The bench covers the following:
+
+- power-up with TMODE and EN high and the bias current late, with frames sent while READY is low;
+- each of the twelve changes between the four modes, and a frame naming the mode already held;
+- 420 refused frames from every held mode, with single-bit key errors, an inverted key, wrong complements,
+  frames cut short and frames with one bit left out;
+- frames split by TMODE, dropped for one cycle or for 12.5 ns inside one;
+- GAIN held for 400 cycles each of TDI high, TDI low and traffic that carries no frame;
+- 10,000 random TDI sequences from seed 2545f491, each after a reset, with the key placed in most of them.
+
+Two monitors run throughout. One fails any output that moves away from a rising edge of TCK, other than a
+drop to 0 on reset. The other fails any series switch (INJ, TOUT, TLOOP) that closes while another is
+closed or less than one TCK period after the last one opened. A mode accepted in a random sequence that
+holds no valid frame naming it counts as a false unlock.
+
+The reset test (``tb/reset_tb.sv``) runs the controller alone. It starts with every input unknown, asserts
+reset through TMODE, EN and READY in turn, and requires every output to equal 0 (compared with ``===``)
+after every edge while frames and unknown TDI arrive, from every mode and from inside the open period.
+
+You run both with ``make logic MODEL_PARAMS=path``, where the path names the model's parameter file, or
+through the logic bench of ``signoff/illux.toml`` with the path in ``ILLUX_MODEL_PARAMS``. The figures below
+come from ``tb/run.sh`` with a stand-in for the channel model that held only the controller and a READY
+delay of 0.8 us. The bench has not yet run around the real-number model.
+
+==========================================  ==============================
+Figure                                      Value
+==========================================  ==============================
+Failures, controller bench                  0
+Failures, reset test                        0 (1458 checks)
+False unlocks in 10,000 sequences           0
+Shortest break-before-make gap              50.0 ns over 1773 changes
+Chop in GAIN                                10.000 MHz
+TCK cycles in the controller bench          329,191
+==========================================  ==============================
+
+The planted fault ``tests/faults/chop_both_edges.patch`` clocks the chopper on both edges of TCK. The same
+run gives 23,262 failures and a chop at 20 MHz.
+
+Outputs unknown after a reset held from time zero
+   With the reset written as a continuous assignment, a model whose READY was 0 from time zero left every
+   output unknown until the first TCK edge. The reset fell before the flops' process had started, so it
+   never reached them as an edge. The reset is now computed in an ``always_comb``, which runs once after
+   every process has started. The bench's power-up case failed on the old form and passes on the new. The
+   modes and testpath benches still pass at tt on the schematic (no switch closed outside test mode, a
+   50.5 ns break-before-make gap, and a test-path error of -0.07 dB).
