@@ -112,6 +112,10 @@ Two more targets stay out of CI. `make crossed` runs the short benches once at e
 supply, temperature and passives that the locked corners leave out, from `signoff/crossed/illux_crossed.toml`,
 and prints a table of verdicts. `make picture` draws `doc/input_core_layout.png` from the built layout.
 
+`make logic MODEL_PARAMS=path` runs the controller's bench around the channel model and its reset test in
+Icarus, and prints their failures and false unlocks. The path names the model's parameter file, which the
+logic bench of `signoff/illux.toml` takes from `ILLUX_MODEL_PARAMS`.
+
 ## Repository
 
 | Folder | Contents |
@@ -120,6 +124,7 @@ and prints a table of verdicts. `make picture` draws `doc/input_core_layout.png`
 | layout/ | Magic Tcl script that draws the input core |
 | spice/ | hand-written channel above the leaves, and the controller's d_cosim wrapper |
 | rtl/ | test controller in SystemVerilog |
+| tb/ | the controller's self-checking bench around the channel model, its reset test and their runner |
 | benches/ | ngspice decks, one per bench, and the bench photodiode and fixture in benches/lib/ |
 | scripts/ | measurement scripts that benches run after ngspice |
 | stim/ | PRBS7 stimulus generator |
