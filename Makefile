@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BLOCKS := input_core rail_clamp buffer dc_loop test_mux bias
 NETLISTS := $(BLOCKS:%=build/sch/%.spice)
 
-.PHONY: all deps netlists rtl stim flow test pattern layout picture plots crossed model-prbs clean
+.PHONY: all deps netlists rtl stim flow test pattern logic layout picture plots crossed model-prbs clean
 
 all: netlists layout rtl stim flow
 
@@ -74,6 +74,12 @@ flow: build/flow/test_controller.spice
 FLOW_SOURCES := rtl/test_controller.sv $(wildcard flow/*) scripts/gate_netlist.py
 build/flow/test_controller.spice: $(FLOW_SOURCES)
 	flow/run.sh
+
+# Controller bench and reset test around the channel model, given the model's
+# parameter file in MODEL_PARAMS or ILLUX_MODEL_PARAMS
+MODEL_PARAMS ?=
+logic: rtl
+	bash tb/run.sh $(MODEL_PARAMS)
 
 stim: build/stim/prbs7.pwl
 

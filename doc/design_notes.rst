@@ -575,7 +575,7 @@ model bench (``python3 model/fit.py``) writes that file at each corner from smal
 run on the netlist that signoff gives, so the input core is its extraction and the other blocks are
 schematics. The table lists what each deck fits.
 
-=========  ===========================================================  ==========================================
+=========  ===========================================================  ===================================
 Deck       Circuit                                                      Fitted
 =========  ===========================================================  ==========================================
 front      input core with the bench photodiodes and pads, buffer,      each TIA half as a pole pair (light to DA,
@@ -645,3 +645,58 @@ Running a long pattern through the model
    ss_hot     281 kHz      10, 60    154.7      3.59
    ff_cold    590 kHz      10, 60    98.6       6.80
    =========  ===========  ========  =========  ===================
+=======
+Test controller
+---------------
+
+The controller's bench (``tb/controller_tb.sv``) runs around the channel model and drives the tester pins
+as a tester does, with TCK at 20 MHz and TDI and TMODE changed on the falling edge. A reference frame
+detector in the bench predicts every output after each rising edge, including the open period of a mode
+change and the chopper's toggle in GAIN, and any difference is a failure. The bench covers the following:
+
+- power-up with TMODE and EN high and the bias current late, with frames sent while READY is low;
+- each of the twelve changes between the four modes, and a frame naming the mode already held;
+- 420 refused frames from every held mode, with single-bit key errors, an inverted key, wrong complements,
+  frames cut short and frames with one bit left out;
+- frames split by TMODE, dropped for one cycle or for 12.5 ns inside one;
+- GAIN held for 400 cycles each of TDI high, TDI low and traffic that carries no frame;
+- 10,000 random TDI sequences from seed 2545f491, each after a reset, with the key placed in most of them.
+
+Two monitors run throughout. One fails any output that moves away from a rising edge of TCK, other than a
+drop to 0 on reset. The other fails any series switch (INJ, TOUT, TLOOP) that closes while another is
+closed or less than one TCK period after the last one opened. A mode accepted in a random sequence that
+holds no valid frame naming it counts as a false unlock.
+
+The reset test (``tb/reset_tb.sv``) runs the controller alone. It starts with every input unknown, asserts
+reset through TMODE, EN and READY in turn, and requires every output to equal 0 (compared with ``===``)
+after every edge while frames and unknown TDI arrive, from every mode and from inside the open period.
+
+You run both with ``make logic MODEL_PARAMS=path``, where the path names the model's parameter file. The
+logic bench of ``signoff/illux.toml`` first fits the model at the typical corner (``model/fit.py
+--params-only``) and then runs both. The bench steps the model at 5 ns rather than its 50 ps, with the
+model's step bound cleared, because every input of the bench changes on the 25 ns grid of TCK's edges,
+where the exact step holds. At 50 ps the model advances about 36,000 steps a second in Icarus, so the
+330,000 TCK cycles would take hours. At 5 ns the whole logic bench takes about 80 s. The figures below come
+from ``signoff sim signoff/illux.toml logic --corner tt``, around the real-number model fitted at tt.
+
+==========================================  ==============================
+Figure                                      Value
+==========================================  ==============================
+Failures, controller bench                  0
+Failures, reset test                        0 (1458 checks)
+False unlocks in 10,000 sequences           0 (2396 valid frames sent)
+Shortest break-before-make gap              50.0 ns over 1773 changes
+Chop in GAIN                                10.000 MHz
+TCK cycles in the controller bench          329,177
+==========================================  ==============================
+
+The planted fault ``tests/faults/chop_both_edges.patch`` clocks the chopper on both edges of TCK. Applied to
+a copy and run by ``tb/run.sh`` with the same parameter file, it gives 23,262 failures and a chop at 20 MHz.
+
+Outputs unknown after a reset held from time zero
+   With the reset written as a continuous assignment, a model whose READY was 0 from time zero left every
+   output unknown until the first TCK edge. The reset fell before the flops' process had started, so it
+   never reached them as an edge. The reset is now computed in an ``always_comb``, which runs once after
+   every process has started. The bench's power-up case failed on the old form and passes on the new. The
+   modes and testpath benches still pass at tt on the schematic (no switch closed outside test mode, a
+   50.5 ns break-before-make gap, and a test-path error of -0.07 dB).

@@ -3,7 +3,9 @@
 `timescale 1ns / 1ps
 
 module illux_model #(
-    parameter real STEP_NS = 0.05
+    parameter real STEP_NS = 0.05,
+    // Clear only where every input changes on the step grid
+    parameter bit  BOUND_STEP = 1'b1
 ) (
     input  real  iph,       // photocurrent into PD, in A
     input  logic en,        // EN, 1 active
@@ -204,10 +206,10 @@ module illux_model #(
         // Refuse a step that holds the input for more than a tenth of a dominant pole's period. Faster
         // poles of an overdamped pair are exact under the held input and need no such bound.
         step = STEP_NS * 1e-9;
-        if (step * dominant(tia_a_f0, tia_a_zeta) > 0.1 || step * dominant(tia_b_f0, tia_b_zeta) > 0.1 ||
-            step * dominant(buffer_p_f0, buffer_p_zeta) > 0.1 ||
+        if (BOUND_STEP && (step * dominant(tia_a_f0, tia_a_zeta) > 0.1 ||
+            step * dominant(tia_b_f0, tia_b_zeta) > 0.1 || step * dominant(buffer_p_f0, buffer_p_zeta) > 0.1 ||
             step * dominant(buffer_n_f0, buffer_n_zeta) > 0.1 || step * follower_pole > 0.1 ||
-            step * loop_follower_pole > 0.1 || step * loop_fast_sense > 0.1)
+            step * loop_follower_pole > 0.1 || step * loop_fast_sense > 0.1))
             $fatal(1, "illux_model: a step of %g ns is too long for the fitted poles", STEP_NS);
 
         second_order(tia_a_gain, tia_a_f0, tia_a_zeta, step, a11, a12, a21, a22, ag1, ag2);

@@ -115,6 +115,10 @@ and prints a table of verdicts. `make picture` draws `doc/input_core_layout.png`
 `make model-prbs` fits the real-number model at tt, ss_hot and ff_cold and runs one PRBS15 period through
 it (see the model section of `doc/design_notes.rst`).
 
+`make logic MODEL_PARAMS=path` runs the controller's bench around the channel model and its reset test in
+Icarus, and prints their failures and false unlocks. The path names the model's parameter file, which the
+logic bench of `signoff/illux.toml` takes from `ILLUX_MODEL_PARAMS`.
+
 ## Repository
 
 | Folder | Contents |
@@ -124,6 +128,7 @@ it (see the model section of `doc/design_notes.rst`).
 | spice/ | hand-written channel above the leaves, and the controller's d_cosim wrapper |
 | rtl/ | test controller in SystemVerilog |
 | model/ | real-number SystemVerilog model of the channel, its fit from block simulations and its benches |
+| tb/ | the controller's self-checking bench around the channel model, its reset test and their runner |
 | benches/ | ngspice decks, one per bench, and the bench photodiode and fixture in benches/lib/ |
 | scripts/ | measurement scripts that benches run after ngspice |
 | stim/ | PRBS7 stimulus generator |
