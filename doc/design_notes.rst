@@ -243,6 +243,14 @@ Test path at fs, 1.62 V, 85 C
    follower into the test pad lost 0.21 dB more. With the IBIAS follower sinks of the input core the bench
    reads -0.56 dB there and -0.07 dB at tt (extracted core). K is not recomputed.
 
+LOOP mode reads nothing near balance (open)
+   The model's mux deck runs the second follower at nine levels of VCTL (tt, schematic test mux). Since the
+   loop's converter was rebuilt, VCTL sits at 0.15 V when dark and moves by about 9 mV per uA of
+   correction, so it spans 0 to 0.67 V over the steering range. The NMOS follower on VCTL passes about
+   1 mV to TEST at 0.45 V and 43 mV at 0.68 V, so LOOP mode shows the loop's state only near one end of its
+   range. No row depends on it. The fix, a PMOS follower with a gated PMOS source or a readout of the
+   integrator's output VINT, is not made yet, and the datasheet states the limitation.
+
 Controller flow
 ---------------
 
@@ -311,7 +319,11 @@ CI over its 30-minute aim
    cut, and its five runs at 60 uA p-p start last. The wake deck's 50 ps step bound set the pace (128,000
    steps over 6.4 us). With a 0.2 ns bound and the record ended at 4.6 us, which still leaves 4.4 us (about
    seven pattern periods) after enable, the run at ss_hot with 60 uA p-p took about 4 minutes beside other
-   work and read the same 2.29 us as with a 0.1 ns bound (signoff sim, extracted core).
+   work and read the same 2.29 us as with a 0.1 ns bound (signoff sim, extracted core). The next whole run
+   of ``.ci/run`` (commit 00f60fe) took 1,993 s with the model, logic and flow benches and two more planted
+   faults added. Its spec check took 1,200 s, against 1,901 s before, and its fault check 609 s, most of it
+   the test path rerun at five corners for the buffer-load fault. The run is still about 3 minutes over the
+   30-minute aim.
 
 Probes lost on the extracted core
    Once the channel ran on the extracted core, the op bench gave no value, because Magic named the header

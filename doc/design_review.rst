@@ -33,13 +33,15 @@ bench or test of this repository that covers each case.
        the controller to NORMAL.
      - breaks the test path
      - an accepted mode holds while TMODE stays high, until a later complete frame
-     - row test_path (GAIN held for 10 us)
+     - row test_path (GAIN held for 10 us), row logic_bench (GAIN held while TDI idles high, low and
+       with traffic)
    * - R4
      - The controller had no power-on reset. A supply ramp with TMODE and EN held high could power up
        in a test mode and close a switch.
      - breaks an invariant
      - reset unless TMODE, EN and READY are all high, and the switch drivers gated by the same three
-     - row switches_outside_test (the modes bench ramps the supply with TMODE high)
+     - row switches_outside_test (the modes bench ramps the supply with TMODE high), row logic_bench
+       (power-up with TMODE and EN high and READY late, and the reset test)
    * - R5
      - The buffer tail had no headroom at ss_cold, so the common-mode gain rose and OUTP alone no longer
        tracked half the differential output.

@@ -38,43 +38,56 @@ The block ports and bias lines are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit "Merge branch 'loop2'"), which ran
-`signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`. The input core is simulated from
-its extracted layout and every other block from its schematic. Figures are the worst over the five corners
-(tt, ss and ff at 1.62 and 1.98 V, -20 and 85 C) unless a corner is named.
+Every figure below comes from one run of `.ci/run` on a clean clone (commit 00f60fe, "Merge the controller
+bench, fit the model ahead of it at tt, and step the model at 5 ns on the bench's TCK grid"), which ran
+`signoff run signoff/illux.toml` (SIGNOFF PASS) and `signoff run signoff/input_core.toml` (SIGNOFF OPEN, its
+lvs item on the pending list). The input core is simulated from its extracted layout and every other block
+from its schematic. The model row compares the real-number model with those transistors, and the controller
+rows come from Icarus and the OpenROAD flow. Figures are the worst over the five corners (tt, ss and ff at
+1.62 and 1.98 V, -20 and 85 C) unless a corner is named.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Differential transimpedance at 10 MHz | at least 74 dBOhm | 78.0 dBOhm | ff_cold |
 | Bandwidth (-3 dB) | at least 150 MHz | 472 MHz | ss_hot |
 | Input noise current, 1 to 150 MHz | at most 120 nA | 81.1 nA | ff_hot |
-| Wake-up time, 10 uA p-p on 30 uA | at most 3 us | 1.21 us | ss_hot |
+| Wake-up time, 10 uA p-p on 30 uA | at most 3 us | 1.22 us | ss_hot |
 | Offset 3 us after enable, 3 sigma of 20 samples | within 10 mV | -4.8 mV | ff_hot |
-| Power-down current | at most 5 uA | 0.34 uA | ff_hot |
+| Power-down current, routed controller included | at most 5 uA | 0.35 uA | ff_hot |
 | Active supply current | at most 3.2 mA | 1.92 mA | tt, 60 uA p-p |
 | Test path against the optical path, after K | within 1 dB | -0.46 dB | ss_cold |
-| Off-switch leakage at 85 C (stretch) | at most 200 pA | not measured | see below |
+| Off-switch leakage at 85 C (stretch) | at most 200 pA | 11.3 pA | ff, 85 C |
 | Input admittance mismatch of the channel, 100 MHz to 1 GHz | at most 1 % | 0.14 % | ss_cold |
 | Input admittance mismatch of the drawn core alone | at most 1 % | 0.16 % | ss_cold |
 | Test switches closed outside test mode | 0 | 0 | every corner |
-| Break-before-make gap | at least 1 ns | 50.2 ns | ff_hot |
+| Break-before-make gap | at least 1 ns | 50.3 ns | ff_cold |
 | Eye opening at tt, 10 and 60 uA p-p | at least 50 % | 168 % | 60 uA p-p |
 | Eye opening at every corner | at least 50 % | 141 % | ff_cold, 60 uA p-p |
 | TIA phase margin | at least 45 deg | 65.6 deg | ss_cold |
 | DC-loop phase margin, dark and at 30 uA | at least 60 deg | 68.5 deg | ff_cold, 30 uA |
 | Bias start-up | at most 1 us | 0.46 us | ss_cold |
-| Wake-up time, 60 uA p-p (project row) | at most 3 us | 2.32 us | ss_hot |
+| Model against transistors, transimpedance at 10 MHz | within 0.5 dB | 0.044 dB | ss_cold |
+| Controller bench and reset test failures | 0 | 0 | Icarus |
+| Controller routing and antenna violations | 0 | 0 | OpenROAD |
+| Controller setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 17.46 and 0.121 ns | OpenROAD |
+| Wake-up time, 60 uA p-p (project row) | at most 3 us | 2.29 us | ss_hot |
 | Supply rejection, dark and at 30 uA (project row) | at most 10 uA/V | 5.4 uA/V | ff_cold, 30 uA |
 | Supply rejection, 3 sigma of 20 samples at tt (project row) | at most 10 uA/V | 4.8 uA/V | tt |
+| PD above VDD in lit power-down (project row) | at most 100 mV | 52 mV | ss_hot |
 | Operating-point margins, headers, bleeds, sinks, tails (project rows) | at least 0 mV | 74.7, 90.5, 102, 89.9 mV | ff_hot, ss_cold, ss_hot, ss_cold |
 
 The eye opening is measured against the ideal swing of 74 dBOhm, so a figure above 100 % shows gain beyond
 the specification's minimum. The drawn input core is clean in DRC (KLayout and Magic) and its own extracted
 netlist matches the schematic, but the lvs item of `signoff/input_core.toml` reports the ESD diodes, which
 Magic extracts under the kit's plain diode models while the schematic uses the `_esd` models (see
-[doc/layout.rst](doc/layout.rst)). The leakage bench reads the open switch's current by its schematic device
-name, which the extracted core does not keep, so the stretch row gave no value in this run; the first cut's
-run on the schematic core read 10.8 pA. The model and the controller's own bench are not built yet. Every open item stands, with its reason, in [signoff/pending](signoff/pending).
+[doc/layout.rst](doc/layout.rst)). That item is the one open row, with its reason, in
+[signoff/pending](signoff/pending). The four planted faults (the dummy pad's ESD pair left out, one buffer
+load at half its length, the input device comb drawn narrow on one side, and the chopper clocked on both
+edges of TCK) were each caught in that run. The run took 1,993 s, over the 30 minutes that CI aims at (see
+the design notes).
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the figures at tt and at the worst
+corner, the test mode and the production tester's procedure.
 
 ## Test path ratio
 
@@ -105,19 +118,21 @@ Run the tests of the measurement scripts and the stimulus generator:
 
 Both install the Python packages they import. `make all` builds every netlist, the drawn input core and its
 extracted netlist, the controller for d_cosim, the stimulus, and the controller routed by the OpenROAD flow
-with its gates as a SPICE subcircuit for the powerdown bench (`make flow`, about two minutes). `signoff run signoff/illux.toml` runs every
-bench at every corner, and `signoff run signoff/input_core.toml` checks the drawn core alone (DRC, LVS,
+with its gates as a SPICE subcircuit for the powerdown bench (`make flow`, about two minutes).
+`signoff run signoff/illux.toml` runs every bench at every corner, and `signoff run signoff/input_core.toml` checks the drawn core alone (DRC, LVS,
 extraction and its balance bench). `.ci/run` does all of this from a clean clone.
 
 Two more targets stay out of CI. `make crossed` runs the short benches once at eleven crossings of process,
 supply, temperature and passives that the locked corners leave out, from `signoff/crossed/illux_crossed.toml`,
-and prints a table of verdicts. `make picture` draws `doc/input_core_layout.png` from the built layout.
+and prints a table of verdicts. `make picture` draws `doc/input_core_layout.png` from the built layout, and
+`make plots` runs the benches behind the datasheet's curves and draws them into doc/.
 `make model-prbs` fits the real-number model at tt, ss_hot and ff_cold and runs one PRBS15 period through
 it (see the model section of `doc/design_notes.rst`).
 
 `make logic MODEL_PARAMS=path` runs the controller's bench around the channel model and its reset test in
 Icarus, and prints their failures and false unlocks. The path names the model's parameter file, which the
-logic bench of `signoff/illux.toml` takes from `ILLUX_MODEL_PARAMS`.
+model bench writes into its run folder. The logic bench of `signoff/illux.toml` fits the model at tt itself
+before it runs them.
 
 ## Repository
 
@@ -127,11 +142,12 @@ logic bench of `signoff/illux.toml` takes from `ILLUX_MODEL_PARAMS`.
 | layout/ | Magic Tcl script that draws the input core |
 | spice/ | hand-written channel above the leaves, and the controller's d_cosim wrapper |
 | rtl/ | test controller in SystemVerilog |
+| flow/ | the controller's OpenROAD flow script, its configuration and constraints |
 | model/ | real-number SystemVerilog model of the channel, its fit from block simulations and its benches |
 | tb/ | the controller's self-checking bench around the channel model, its reset test and their runner |
 | benches/ | ngspice decks, one per bench, and the bench photodiode and fixture in benches/lib/ |
-| scripts/ | measurement scripts that benches run after ngspice |
+| scripts/ | measurement scripts of the benches, the leakage and flow bench commands, the gate-netlist converter and the datasheet plots |
 | stim/ | PRBS7 stimulus generator |
 | tests/ | tests of the scripts, their inputs in tests/cases/, and planted faults in tests/faults/ |
 | signoff/ | sign-off configurations of the channel and of the drawn core, the locked limits, the pending list, and the crossed corners in signoff/crossed/ |
-| doc/ | block interfaces, layout of the input core, design review and design notes |
+| doc/ | datasheet and its curves, block interfaces, layout of the input core, design review and design notes |

@@ -1,0 +1,284 @@
+# ILLUX optical receiver front end
+
+ILLUX receives a 200 Mb/s optical downlink for a wearable or implanted medical chip. An 850 nm
+transcutaneous link lights a photodiode die bonded to the signal pad PD, and ILLUX turns its current into a
+differential voltage on OUTP and OUTN for your limiting stage. It is built on SKY130 with 1.8 V devices and
+runs from 1.62 to 1.98 V over -20 to 85 C.
+
+The photocurrent enters a pseudo-differential shunt-feedback TIA. Its second half sits behind the dummy pad
+PDD, which carries an identical pad, ESD pair and test switch and a dark dummy photodiode, so both inputs see
+the same capacitance and a supply or substrate disturbance appears as common mode. A resistively loaded NMOS
+pair makes the output fully differential. A DC-balance loop senses OUTP - OUTN and steers a correction current
+of up to 3 x IBIAS (60 uA) between the two inputs until the output averages to zero, which cancels the average
+photocurrent and the offset. Its low-pass corner sits near 400 kHz. A constant-gm bias cell sets the amplifier
+currents against the kit's high-resistance poly, so every gain holds over process and temperature, and the
+currents that must not move (the loop's range and the test current) are copies of IBIAS.
+
+A production tester can measure the transimpedance without light. After an unlock frame on TDI, the test mux
+injects a copy of IBIAS, chopped at 10 MHz, into the signal input and routes OUTP to the TEST pad through a
+follower. The tester reads the 10 MHz fundamental on TEST and applies the fixed ratio K given below.
+
+```
+ PD  --pad--+--ESD pair--+--[inject T-switch]--+--TIA half A--+          +-- OUTP
+            |            |                     |              +--buffer--+
+ PDD --pad--+--ESD pair--+--[twin T-switch]----+--TIA half B--+          +-- OUTN
+                         |                     |                              |
+                         +--<-- steering pair <-- DC-balance loop <-----------+
+   IBIAS --> bias cell (start-up, READY, IBIAS copies) --> every block
+   TCK TDI TMODE --> test controller --> test mux (chopped IBIAS copy, follower) --> TEST
+   EN --> every block                    rail clamp between VDD and VSS
+```
+
+## Pins
+
+| Pin | Kind | Description |
+|---|---|---|
+| PD | analog in | Photodiode anode. The photocurrent flows into the pad, the cathode goes to VDD |
+| PDD | analog in | Dummy pad. Bond an identical photodiode die, kept dark, with its cathode at VDD |
+| OUTP, OUTN | analog out | Differential output, common mode near VDD - 0.2 V. Current into PD makes OUTP - OUTN positive |
+| TEST | analog out | Test pad, open outside test mode |
+| EN | digital in | 1 is active, 0 is power-down |
+| IBIAS | analog in | 20 uA reference current into the chip's diode-connected NMOS |
+| TCK | digital in | Tester clock, 20 MHz |
+| TDI | digital in | Tester data, shifted on the rising edge of TCK |
+| TMODE | digital in | Test-mode enable. Hold it low in the application |
+| VDD, VSS | supply | 1.62 to 1.98 V |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply VDD | 1.62 | 1.80 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| IBIAS | | 20 | | uA |
+| Average photocurrent | 0 | | 30 | uA |
+| Signal photocurrent, PRBS at 200 Mb/s | 10 | | 60 | uA p-p |
+| Load on OUTP and on OUTN | | 100 | | fF |
+| Load on TEST | | 5 | | pF |
+| TCK in test mode | | 20 | | MHz |
+
+The photodiode that the figures assume is the P+/N-well detector die with Rj 70 kOhm, Cj 35 fF, Rs 72 Ohm,
+Cp 13 fF and a transit-time pole at 3.98 GHz, bonded by 1 nH to each pad.
+
+## Electrical characteristics
+
+Every figure in this section comes from one run of `.ci/run` on a clean clone at commit 00f60fe, which ran
+`signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`. In that run the input core is
+simulated from its extracted layout (capacitance only) and every other block from its schematic, which the
+Source column calls extracted, unless it says otherwise. Typical is the tt corner (1.80 V, 27 C). Worst is the worst of the five
+corners: tt, ss at 1.62 V with high resistance and capacitance at -20 and 85 C, and ff at 1.98 V with low
+resistance and capacitance at -20 and 85 C.
+
+| Characteristic | Condition | Limit | Typical | Worst | Worst at | Source |
+|---|---|---|---|---|---|---|
+| Differential transimpedance | 10 MHz, photodiode and pads in place | at least 74 dBOhm | 79.5 dBOhm | 78.0 dBOhm | ff_cold | extracted |
+| Bandwidth (-3 dB) | photodiode, pads, 100 fF loads | at least 150 MHz | 561 MHz | 472 MHz | ss_hot | extracted |
+| Input noise current | 1 to 150 MHz, by .noise | at most 120 nA rms | 70.9 nA | 81.1 nA | ff_hot | extracted |
+| Wake-up time | PRBS7, 10 uA p-p on 30 uA | at most 3 us | 0.88 us | 1.22 us | ss_hot | extracted |
+| Wake-up time | PRBS7, 60 uA p-p on 30 uA | at most 3 us | 1.17 us | 2.29 us | ss_hot | extracted |
+| Offset 3 us after enable | 30 uA steady, 3 sigma of 20 samples | within 10 mV | -3.9 to 4.4 mV | -4.8 mV | ff_hot | extracted |
+| Power-down current | EN low, dark and with 30 uA | at most 5 uA | 3.1 nA | 0.35 uA | ff_hot | extracted, controller as routed gates |
+| PD above VDD in power-down | 30 uA of light | at most 100 mV | 41 mV | 52 mV | ss_hot | extracted |
+| Active supply current | PRBS7, 10 and 60 uA p-p on 30 uA | at most 3.2 mA at tt | 1.92 mA | | | extracted |
+| Test path after K | 10 MHz, 5 pF on TEST, dark photodiodes | within 1 dB | -0.07 dB | -0.46 dB | ss_cold | extracted |
+| Off-switch leakage into PD (stretch) | 85 C | at most 200 pA | 2.2 pA | 11.3 pA | ff, 85 C | extracted |
+| Input capacitance mismatch | PD against PDD, 100 MHz to 1 GHz | at most 1 % | 0.14 % | 0.14 % | ss_cold | extracted |
+| Input admittance mismatch of the drawn core alone | 100 MHz to 1 GHz | at most 1 % | 0.15 % | 0.16 % | ss_cold | extracted, tt, ss_cold and ff_hot only |
+| Test switches closed outside test mode | power-up, enable, tester traffic with TMODE low | 0 | 0 | 0 | | extracted |
+| Break-before-make gap | every mode change | at least 1 ns | 50.5 ns | 50.3 ns | ff_cold | extracted |
+| Eye opening | PRBS7 at 200 Mb/s, 10 and 60 uA p-p on 30 uA | at least 50 % | 168 % | 141 % | ff_cold, 60 uA p-p | extracted |
+| TIA phase margin | each half | at least 45 deg | 69.0 deg | 65.6 deg | ss_cold | extracted |
+| DC-balance loop phase margin | dark and at 30 uA | at least 60 deg | 71.3 deg | 68.5 deg | ff_cold, 30 uA | extracted |
+| Bias start-up | after EN and after a 100 us supply ramp | at most 1 us | 0.41 us | 0.46 us | ss_cold | schematic |
+| Supply rejection | 100 kHz to 100 MHz, dark and at 30 uA | at most 10 uA/V | 4.6 uA/V | 5.4 uA/V | ff_cold, 30 uA | extracted |
+| Supply rejection, mismatch | dark, 3 sigma of 20 samples at tt | at most 10 uA/V | 4.8 uA/V | | | extracted |
+| Model against transistors | transimpedance at 10 MHz | within 0.5 dB | 0.023 dB | 0.044 dB | ss_cold | model and extracted |
+| Controller bench failures | Icarus, around the model | 0 | 0 | | | model and RTL |
+| Controller routing violations | OpenROAD, sky130hd | 0 | 0 | | | routed gates |
+| Controller setup slack | slow and fast Liberty, 5 % derate, TCK 20 MHz | at least 0 | 17.46 ns | | | routed gates |
+| Controller hold slack | slow and fast Liberty, 5 % derate | at least 0 | 0.121 ns | | | routed gates |
+
+The eye opening is measured against the ideal swing of 74 dBOhm, so a figure above 100 % shows gain beyond
+the specification's minimum. The operating-point margins of the TIA headers, bleeds and follower sinks and
+of the buffer tails, each with 60 uA p-p of signal, are at least 74.7, 90.5, 101.9 and 89.9 mV at their
+worst corners (ff_hot, ss_cold, ss_hot, ss_cold). The bias start-up row simulates the bias cell alone, which
+is a schematic. The controller's three rows come from its own benches, which have no analog corner.
+
+## Supply rejection
+
+Both steering gates of the DC-balance loop refer to VSS through matched impedances, so ripple on VDD stays
+common mode at the two inputs. The figure below gives the differential output caused by 1 V of supply
+ripple, divided by the transimpedance at the same frequency, so it reads as an input current per volt of
+ripple. Its worst value from 100 kHz to 100 MHz is 5.4 uA/V (ff_cold at 30 uA), and 4.8 uA/V at 3 sigma
+of 20 mismatch samples at tt, against the project's limit of 10 uA/V. For example, 10 mV of ripple at
+10 MHz then looks like at most about 0.05 uA of light, 0.5% of the smallest signal.
+
+![Supply rejection](plot_supply_rejection.png)
+
+The curves come from `make plots` at commit e26155d (supply bench, input core extracted, other blocks
+schematic), whose circuits are those of the run above.
+
+## Test mode
+
+The test controller sits in reset, with every test switch open, unless TMODE, EN and the bias cell's READY
+are all high. The switch drivers also gate each series switch with the same three signals in the analog
+domain, so no test switch can close in the application, where TMODE is held low. A supply ramp with TMODE
+and EN held high leaves no mode behind, because READY rises only once the bias cell runs.
+
+With TMODE high, the controller shifts TDI on every rising edge of TCK. A frame is 12 bits, sent first bit
+first:
+
+| Bits | Content | Value |
+|---|---|---|
+| 1 to 8 | Key | 1 0 1 1 0 1 0 0 |
+| 9 and 10 | Mode code, high bit first | see the table of modes |
+| 11 and 12 | Complement of the mode code | the code inverted bit by bit |
+
+A mode is accepted on the rising edge that shifts the twelfth bit, and only when the key, the code and its
+complement arrive in that order with nothing between them. A wrong key or complement, a short frame, or a
+frame interrupted by TMODE going low is refused. An accepted mode holds while TMODE stays high, whatever
+TDI carries afterwards, until a later complete frame names another mode.
+
+| Mode | Code | Frame (bits 1 to 12) | Injection into PD | TEST pad |
+|---|---|---|---|---|
+| NORMAL | 00 | 1011 0100 00 11 | off | open |
+| GAIN | 01 | 1011 0100 01 10 | IBIAS copy chopped at TCK/2 | OUTP through the follower |
+| QUIET | 10 | 1011 0100 10 01 | off | OUTP through the follower |
+| LOOP | 11 | 1011 0100 11 00 | off | DC-loop control voltage through the second follower |
+
+Every mode change is break-before-make. On the edge that accepts a frame naming a new mode, every series
+switch opens, and the new set closes on the next rising edge, one TCK period (50 ns at 20 MHz) later. The
+switch drivers open faster than they close. In GAIN mode the chopper toggles on every rising edge of TCK, so
+the injected current is a square wave of 0 and 20 uA at exactly TCK/2.
+
+The unlock frame for GAIN, with TDI changed on the falling edge of TCK so that it is stable at each rising
+edge:
+
+```
+TMODE  ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+TCK    _______/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\______
+TDI    ____/‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾\_____/‾‾‾‾‾\_________________/‾‾‾‾‾‾‾‾‾‾‾\________________________
+bit           1     0     1     1     0     1     0     0     0     1     1     0
+            |<-------------------- key -------------------->|<- code -->|<- compl ->|
+                                                                                ^ frame accepted
+                                                                                      ^ GAIN switches close
+```
+
+## Production test procedure
+
+The procedure measures the transimpedance of the optical path without light, through the test path. It
+needs the 20 uA IBIAS source, a digital pattern on TCK, TDI and TMODE, and a 5 pF load on TEST with a
+digitiser or a lock-in measurement at 10 MHz. Keep both photodiode dies bonded and dark, because the ratio K
+below assumes them in place.
+
+1. Power up with EN, TMODE, TCK and TDI low, apply IBIAS and bring VDD into its range.
+2. Raise EN and wait at least 3 us for the bias cell to start and the DC-balance loop to settle.
+3. Raise TMODE. The controller leaves reset with every test switch open.
+4. Start TCK at 20 MHz and shift the GAIN frame 1011 0100 01 10, changing TDI on the falling edges.
+5. Keep TCK running and TDI at either level. GAIN holds, and the chopped current of 0 to 20 uA enters PD.
+6. Wait 5 us for the DC-balance loop to settle on the chopped current's average of 10 uA.
+7. Measure the 10 MHz fundamental of the TEST pad's voltage, V_test in volts peak, over at least 5 us
+   (50 periods).
+8. Compute the test-path transimpedance Zt_test = 20 log10(V_test / I_f), with the injected fundamental
+   I_f = (2/pi) x 20 uA = 12.73 uA peak.
+9. Estimate the optical transimpedance at 10 MHz as Zt_test - K, with the fixed ratio K = -7.66 dB.
+10. Apply the pass limit below.
+11. Shift the NORMAL frame 1011 0100 00 11, then take TMODE low. Every test switch is open from the edge that
+    accepts NORMAL, and TMODE low holds the controller in reset.
+
+The ratio K is the test path's transimpedance over the optical path's at 10 MHz, both with the dark
+photodiodes in place, taken once from the tt schematic (testpath bench: 71.88 dBOhm through the test pad,
+79.54 dBOhm optical). It is never recomputed at another corner. Over the five corners the test path stays
+within the row's 1 dB of the optical path after K (0.46 dB at worst in the run above), so an estimate of at
+least 75 dBOhm guarantees the specification's 74 dBOhm. The pass limit on TEST is therefore
+
+    Zt_test >= 75 + K = 67.34 dBOhm, or V_test >= 29.6 mV peak.
+
+The IBIAS source's error enters the estimate directly (1% of IBIAS is 0.09 dB), so calibrate the source.
+
+QUIET mode routes OUTP to TEST with no injection, for a measurement of the output's noise floor or its common
+mode. LOOP mode routes the DC-balance loop's control voltage VCTL to TEST through an NMOS follower. VCTL sits
+near 0.15 V when dark and spans 0 to about 0.67 V over the steering range, and the follower passes less
+than 1 mV below 0.45 V and 43 mV at 0.68 V (model bench's mux deck, tt, schematic). LOOP mode therefore
+shows the loop only near one end of its range, and it is not part of the pass limits.
+
+## How wake-up and offset are measured
+
+Wake-up starts from power-down with the photodiode lit, which is the state between bursts. EN is low, 30 uA
+of average photocurrent flows out of PD through its ESD diode to VDD, and the photodiode's Rj sits behind
+1 pF, so the die cannot push a false current into PD when the TIA wakes. EN rises at 0.2 us through a 50 Ohm
+driver, and a PRBS7 pattern at 200 Mb/s (10 uA p-p on 30 uA, and 60 uA p-p for the second row) runs
+throughout. The record of OUTP - OUTN is cut into windows one pattern period long (127 bits, 635 ns), one bit
+apart. Each window gives its mean, which is the offset, and its swing, the mean of the samples above the
+mean less the mean of those below. The last window is taken as settled once the one a period earlier agrees
+with it within 2 mV and 0.2 dB. The wake-up time is the centre of the first window, counted from the enable
+edge, after which every window stays within 10 mV of the settled mean and within 1 dB of the settled swing.
+
+The offset is the differential output 3 us after enable, with 30 uA of steady photocurrent and the same lit
+power-down before it. It is taken over 20 mismatch samples with fixed seeds at each of the five corners and
+given as the mean less and plus three standard deviations. The specification's 10 mV at 3 sigma holds at every
+corner, so the settled mean that the wake-up time refers to lies within 10 mV of zero.
+
+## Typical curves
+
+Transimpedance against frequency at tt and at the corners of lowest and highest gain, with the photodiode,
+the pads and 100 fF on each output. The fall below 1 MHz is the DC-balance loop's high-pass corner.
+
+![Transimpedance](plot_transimpedance.png)
+
+The eye of OUTP - OUTN at tt with PRBS7 of 10 uA p-p on 30 uA average at 200 Mb/s, folded on two bit times
+after the first pattern period.
+
+![Eye at tt](plot_eye.png)
+
+Wake-up at tt from lit power-down, with PRBS7 of 10 uA p-p on 30 uA. EN rises at 0.2 us, fast acquire
+pulls the output to zero within about 0.8 us and the slow loop holds it there.
+
+![Wake-up](plot_wake.png)
+
+All three come from `make plots` at commit e26155d (ac, pattern and wake benches, input core extracted,
+other blocks schematic).
+
+## Long patterns
+
+A record of one whole PRBS15 period is too long for a transistor simulation, so it runs through the
+channel's real-number model, whose parameters are fitted from block simulations at the same corner and
+which agrees with the transistors' transimpedance at 10 MHz within 0.044 dB at every corner.
+`make model-prbs` runs 32,767 bits at 200 Mb/s at 10 and 60 uA p-p on 30 uA, with the model fitted at tt
+and at the corners where the DC-balance loop is slowest (ss_hot) and fastest (ff_cold). The table comes
+from a run of that target at commit 91c5482, with the same model equations and circuits as the run above.
+
+| Fitted at | Loop unity gain | Eye opening | Worst baseline wander |
+|---|---|---|---|
+| tt | 409 kHz | 127.4 % | 4.63 % |
+| ss_hot | 281 kHz | 154.7 % | 3.59 % |
+| ff_cold | 590 kHz | 98.6 % | 6.80 % |
+
+These figures come from the model, not from the transistors. The eye is measured against the ideal 74 dBOhm
+swing, so a figure above 100 % shows gain beyond the specification's minimum. The wander is the largest
+drift from the first to the last bit of one run of equal bits, in percent of the settled swing, and the worst
+run is the run of fifteen ones. The model is linear about its operating point, so 10 and 60 uA p-p give the
+same percentages and the table says nothing about compression at 60 uA p-p, which the pattern bench covers
+on the transistors over three PRBS7 periods.
+
+## Power-down and start-up
+
+With EN low, every block is off. The TIA headers cut the amplifier current, PD and PDD are held at VDD, and
+any photocurrent leaves PD through its ESD diode. The power-down current includes the ESD pairs, the rail
+clamp, the test mux and the routed test controller's standard cells, whose leakage is simulated from their
+transistors. The bias cell reaches 98 % of its current within 0.46 us of EN at every corner, after which
+READY rises, and the channel is within 10 mV and 1 dB of its settled output within the wake-up time of the
+table above.
+
+The DC-balance loop can cancel an average photocurrent up to its steering range, which the model bench
+fits as 58.6 uA at tt. A larger average leaves an offset that the loop cannot remove, so keep the average
+photocurrent inside the operating conditions.
+
+## Layout
+
+The input core (both pads' ESD pairs, the injection T-switch and its twin, and the two TIA halves) is drawn
+as mirror-image halves about the PD/PDD axis, with the input devices interdigitated between dummies and the
+feedback and load resistors interleaved. It measures 92.1 by 62.9 um and is clean in DRC. Its extracted
+netlist is what every channel figure above simulates.
+
+![Input core layout](input_core_layout.png)
