@@ -14,7 +14,7 @@ alight %vd([light 0]) prbs
 
 .control
 save outp outn vdd#branch
-tran 20p 1.93u
+tran 0.1n 1.93u
 meas tran idd_avg avg i(vdd) from=10n to=1.93u
 let idd_ma = -idd_avg * 1e3
 echo "idd_ma = $&idd_ma"

@@ -323,7 +323,9 @@ CI over its 30-minute aim
    of ``.ci/run`` (commit 00f60fe) took 1,993 s with the model, logic and flow benches and two more planted
    faults added. Its spec check took 1,200 s, against 1,901 s before, and its fault check 609 s, most of it
    the test path rerun at five corners for the buffer-load fault. The run is still about 3 minutes over the
-   30-minute aim.
+   30-minute aim. Its ten pattern runs took 357 to 433 s each, held to a 20 ps step bound. With a 0.1 ns
+   bound the pattern bench at tt took 73 and 90 s and read the same eye openings within 0.04 % (178.63 and
+   168.11 % against 178.67 and 168.13 %) and the same supply current (signoff sim, extracted core).
 
 Probes lost on the extracted core
    Once the channel ran on the extracted core, the op bench gave no value, because Magic named the header
