@@ -243,13 +243,17 @@ Test path at fs, 1.62 V, 85 C
    follower into the test pad lost 0.21 dB more. With the IBIAS follower sinks of the input core the bench
    reads -0.56 dB there and -0.07 dB at tt (extracted core). K is not recomputed.
 
-LOOP mode reads nothing near balance (open)
-   The model's mux deck runs the second follower at nine levels of VCTL (tt, schematic test mux). Since the
-   loop's converter was rebuilt, VCTL sits at 0.15 V when dark and moves by about 9 mV per uA of
-   correction, so it spans 0 to 0.67 V over the steering range. The NMOS follower on VCTL passes about
-   1 mV to TEST at 0.45 V and 43 mV at 0.68 V, so LOOP mode shows the loop's state only near one end of its
-   range. No row depends on it. The fix, a PMOS follower with a gated PMOS source or a readout of the
-   integrator's output VINT, is not made yet, and the datasheet states the limitation.
+LOOP mode read nothing near balance
+   The model's mux deck runs the second follower at nine levels of VCTL. Since the loop's converter was
+   rebuilt, VCTL sits at 0.15 V when dark and moves by about 9 mV per uA of correction, so it spans 0 to
+   0.67 V over the steering range. The NMOS follower on VCTL passed about 1 mV to TEST at 0.45 V and 43 mV
+   at 0.68 V (tt, schematic test mux), so LOOP mode showed the loop only near one end of its range. The
+   follower is now an lvt PMOS (8/0.35) in its own well on a gated VBP_IB copy of 20 uA, which lifts VCTL by
+   about 0.5 V, and the LOOP T-switch has PMOS halves driven by an inverter from TLOOP_G, so both halves
+   open and close together. The mux deck now reads 0.49, 0.69, 0.90 and 1.11 V at VCTL of 0, 0.225, 0.45
+   and 0.675 V at tt, and 0.54 to 1.11 V over the same range at ss_cold (model bench, signoff sim). The
+   modes, testpath, powerdown and noise benches read as before at tt, ff_cold and ff_hot (break-before-make
+   50.4 ns at tt and 50.5 ns at ff_cold, test path -0.07 dB, power-down 0.350 uA, noise 81.1 nA).
 
 Controller flow
 ---------------

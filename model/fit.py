@@ -139,7 +139,7 @@ def fit_blocks(settings):
     # Test mux: followers into 5 pF, loop readout and injected current
     levels = {f"READOUT_{k}": k * settings["VDD"] / 8 for k in range(9)}
     mux = run_deck("mux", settings, dict(levels, OP_OUTP=op_outp, OP_OUTN=op_outn, OP_VCTL=op_vctl,
-                                         OP_PD=op_pd, OP_PDD=op_pdd, VCTL_HIGH=0.75 * settings["VDD"]))
+                                         OP_PD=op_pd, OP_PDD=op_pdd, VCTL_POLE=op_vctl))
     op_test, inject_on, inject_off = need(mux, ["op_test", "inject_on", "inject_off"], "mux")
     frequencies, (follower,) = read_complex_table(os.path.join(directory, "follower.txt"), 1)
     params["follower_gain"], params["follower_pole"] = fit_first_order(frequencies, follower, 1e6, 1e9)

@@ -376,18 +376,18 @@ C {lab_pin.sym} 540 1430 0 1 {name=l234 lab=VSS}
 C {lab_pin.sym} 500 1400 0 0 {name=l235 lab=BNT}
 C {lab_pin.sym} 540 1400 0 1 {name=l236 lab=VSS}
 T {VBN_IB unit copy, sixteen give 320 uA} 580 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1400 0 0 {name=MFV L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 800 1370 0 1 {name=l237 lab=VDD}
-C {lab_pin.sym} 800 1430 0 1 {name=l238 lab=FV}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 780 1400 0 0 {name=MFV L=0.35 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 800 1370 0 1 {name=l237 lab=FV}
+C {lab_pin.sym} 800 1430 0 1 {name=l238 lab=VSS}
 C {lab_pin.sym} 760 1400 0 0 {name=l239 lab=VCTL}
-C {lab_pin.sym} 800 1400 0 1 {name=l240 lab=VSS}
-T {reads a DC level, so 20 uA is enough} 840 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1400 0 0 {name=MKV L=2 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1060 1370 0 1 {name=l241 lab=FV}
-C {lab_pin.sym} 1060 1430 0 1 {name=l242 lab=VSS}
-C {lab_pin.sym} 1020 1400 0 0 {name=l243 lab=BNT}
-C {lab_pin.sym} 1060 1400 0 1 {name=l244 lab=VSS}
-T {VBN_IB unit copy, 20 uA} 1100 1440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 1400 0 1 {name=l240 lab=FV}
+T {PMOS follower in its own well, because VCTL runs from 0 to 0.7 V} 840 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1400 0 0 {name=MKV L=2 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1370 0 1 {name=l241 lab=VDD}
+C {lab_pin.sym} 1060 1430 0 1 {name=l242 lab=FV}
+C {lab_pin.sym} 1020 1400 0 0 {name=l243 lab=BPT}
+C {lab_pin.sym} 1060 1400 0 1 {name=l244 lab=VDD}
+T {VBP_IB unit copy, 20 uA} 1100 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1400 0 0 {name=MTA L=0.15 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1370 0 1 {name=l245 lab=FP}
 C {lab_pin.sym} 1320 1430 0 1 {name=l246 lab=TMP}
@@ -418,6 +418,40 @@ C {lab_pin.sym} 280 1630 0 1 {name=l262 lab=VSS}
 C {lab_pin.sym} 240 1600 0 0 {name=l263 lab=TLOOPB}
 C {lab_pin.sym} 280 1600 0 1 {name=l264 lab=VSS}
 T {shunts the midpoint when open} 320 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 1600 0 0 {name=MVAP L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1570 0 1 {name=l290 lab=FV}
+C {lab_pin.sym} 800 1630 0 1 {name=l291 lab=TMV}
+C {lab_pin.sym} 760 1600 0 0 {name=l292 lab=TLOOP_P}
+C {lab_pin.sym} 800 1600 0 1 {name=l293 lab=VDD}
+T {PMOS halves pass the follower's upper range} 840 1640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1600 0 0 {name=MVBP L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1060 1570 0 1 {name=l294 lab=TEST}
+C {lab_pin.sym} 1060 1630 0 1 {name=l295 lab=TMV}
+C {lab_pin.sym} 1020 1600 0 0 {name=l296 lab=TLOOP_P}
+C {lab_pin.sym} 1060 1600 0 1 {name=l297 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 520 2000 0 0 {name=MLP1 L=0.15 W=0.42 nf=1 mult=1 ad=0.12 pd=1.42 as=0.12 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 540 1970 0 1 {name=l306 lab=TLOOP_P}
+C {lab_pin.sym} 540 2030 0 1 {name=l307 lab=VSS}
+C {lab_pin.sym} 500 2000 0 0 {name=l308 lab=TLOOP_G}
+C {lab_pin.sym} 540 2000 0 1 {name=l309 lab=VSS}
+T {PMOS halves follow TLOOP_G, so both halves open and close together} 560 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 780 2000 0 0 {name=MLP2 L=0.15 W=0.84 nf=1 mult=1 ad=0.24 pd=2.26 as=0.24 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 1970 0 1 {name=l310 lab=VDD}
+C {lab_pin.sym} 800 2030 0 1 {name=l311 lab=TLOOP_P}
+C {lab_pin.sym} 760 2000 0 0 {name=l312 lab=TLOOP_G}
+C {lab_pin.sym} 800 2000 0 1 {name=l313 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2000 0 0 {name=MBPT L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 1970 0 1 {name=l298 lab=VBP_IB}
+C {lab_pin.sym} 20 2030 0 1 {name=l299 lab=BPT}
+C {lab_pin.sym} -20 2000 0 0 {name=l300 lab=TMB}
+C {lab_pin.sym} 20 2000 0 1 {name=l301 lab=VDD}
+T {passes the PMOS bias in test mode} 60 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 2000 0 0 {name=MBPU L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 1970 0 1 {name=l302 lab=VDD}
+C {lab_pin.sym} 280 2030 0 1 {name=l303 lab=BPT}
+C {lab_pin.sym} 240 2000 0 0 {name=l304 lab=TM}
+C {lab_pin.sym} 280 2000 0 1 {name=l305 lab=VDD}
+T {holds the source off outside test mode} 300 2040 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 1600 0 0 {name=MVB L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1570 0 1 {name=l265 lab=TEST}
 C {lab_pin.sym} 540 1630 0 1 {name=l266 lab=TMV}

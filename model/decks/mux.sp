@@ -42,10 +42,10 @@ op
 echo "op_test = $&v(test)"
 alter voutp acmag=0
 
-* loop follower, its pole where it conducts, then its readout from 0 to VDD
+* loop follower, its pole at the operating point, then its readout from 0 to VDD
 alter vctltout dc=0
 alter vctltloop dc=@VDD@
-alter vvctl dc=@VCTL_HIGH@
+alter vvctl dc=@VCTL_POLE@
 alter vvctl acmag=1
 ac dec 20 1e5 3e9
 wrdata loop_follower.txt v(test)

@@ -197,10 +197,10 @@ least 75 dBOhm guarantees the specification's 74 dBOhm. The pass limit on TEST i
 The IBIAS source's error enters the estimate directly (1% of IBIAS is 0.09 dB), so calibrate the source.
 
 QUIET mode routes OUTP to TEST with no injection, for a measurement of the output's noise floor or its common
-mode. LOOP mode routes the DC-balance loop's control voltage VCTL to TEST through an NMOS follower. VCTL sits
-near 0.15 V when dark and spans 0 to about 0.67 V over the steering range, and the follower passes less
-than 1 mV below 0.45 V and 43 mV at 0.68 V (model bench's mux deck, tt, schematic). LOOP mode therefore
-shows the loop only near one end of its range, and it is not part of the pass limits.
+mode. LOOP mode routes the DC-balance loop's control voltage VCTL to TEST through a PMOS follower, which
+adds about 0.5 V. VCTL sits near 0.15 V when dark and rises by about 9 mV for each uA of average
+photocurrent that the loop cancels, so TEST reads about 0.63 V dark and about 0.87 V with 30 uA of light at
+tt. You can use LOOP mode to check that the loop is inside its range, but it is not part of the pass limits.
 
 ## How wake-up and offset are measured
 
