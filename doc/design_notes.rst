@@ -316,7 +316,7 @@ Standard cells without junction areas
 Benches
 -------
 
-CI over its 30-minute aim
+CI over its 30-minute aim (fixed)
    ``.ci/run`` on a clean clone took 1,969 s on eight otherwise idle cores, of which the channel's spec check
    took 1,901 s, against the 30 minutes that CI aims at (the first cut's run took 912 s). The wake bench now
    takes 8 to 11 minutes a run on the extracted core and the repaired loop, against about 150 s on the first
@@ -329,7 +329,8 @@ CI over its 30-minute aim
    the test path rerun at five corners for the buffer-load fault. The run is still about 3 minutes over the
    30-minute aim. Its ten pattern runs took 357 to 433 s each, held to a 20 ps step bound. With a 0.1 ns
    bound the pattern bench at tt took 73 and 90 s and read the same eye openings within 0.04 % (178.63 and
-   168.11 % against 178.67 and 168.13 %) and the same supply current (signoff sim, extracted core).
+   168.11 % against 178.67 and 168.13 %) and the same supply current (signoff sim, extracted core). The
+   whole run at commit f097efd then took 1,527 s, with a spec check of 694 s and a fault check of 660 s.
 
 Probes lost on the extracted core
    Once the channel ran on the extracted core, the op bench gave no value, because Magic named the header
@@ -649,7 +650,7 @@ Running a long pattern through the model
    last bit of one run of equal bits, in percent of the settled swing. Each run takes about two minutes of
    one core, and the target runs two at a time.
 
-   The last run of ``make model-prbs`` gave the figures below. They come from the model, not from the
+   The last run of ``make model-prbs`` (commit f097efd) gave the figures below. They come from the model, not from the
    transistors. Each eye is above 100 % because the channel's transimpedance lies 4 to 7 dB above the
    74 dBOhm ideal. The runs at 10 and 60 uA p-p give the same percentages because the model is linear
    about its operating point and 30 uA of average stays inside the steering range, so the figures say

@@ -38,8 +38,8 @@ The block ports and bias lines are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit 00f60fe, "Merge the controller
-bench, fit the model ahead of it at tt, and step the model at 5 ns on the bench's TCK grid"), which ran
+Every figure below comes from one run of `.ci/run` on a clean clone (commit f097efd, "Read the loop's control
+voltage through a PMOS follower and a full T-switch, so LOOP mode covers the whole steering range"), which ran
 `signoff run signoff/illux.toml` (SIGNOFF PASS) and `signoff run signoff/input_core.toml` (SIGNOFF OPEN, its
 lvs item on the pending list). The input core is simulated from its extracted layout and every other block
 from its schematic. The model row compares the real-number model with those transistors, and the controller
@@ -55,12 +55,12 @@ rows come from Icarus and the OpenROAD flow. Figures are the worst over the five
 | Offset 3 us after enable, 3 sigma of 20 samples | within 10 mV | -4.8 mV | ff_hot |
 | Power-down current, routed controller included | at most 5 uA | 0.35 uA | ff_hot |
 | Active supply current | at most 3.2 mA | 1.92 mA | tt, 60 uA p-p |
-| Test path against the optical path, after K | within 1 dB | -0.46 dB | ss_cold |
+| Test path against the optical path, after K | within 1 dB | -0.47 dB | ss_cold |
 | Off-switch leakage at 85 C (stretch) | at most 200 pA | 11.3 pA | ff, 85 C |
 | Input admittance mismatch of the channel, 100 MHz to 1 GHz | at most 1 % | 0.14 % | ss_cold |
 | Input admittance mismatch of the drawn core alone | at most 1 % | 0.16 % | ss_cold |
 | Test switches closed outside test mode | 0 | 0 | every corner |
-| Break-before-make gap | at least 1 ns | 50.3 ns | ff_cold |
+| Break-before-make gap | at least 1 ns | 50.3 ns | ff_hot |
 | Eye opening at tt, 10 and 60 uA p-p | at least 50 % | 168 % | 60 uA p-p |
 | Eye opening at every corner | at least 50 % | 141 % | ff_cold, 60 uA p-p |
 | TIA phase margin | at least 45 deg | 65.6 deg | ss_cold |
@@ -83,8 +83,8 @@ Magic extracts under the kit's plain diode models while the schematic uses the `
 [doc/layout.rst](doc/layout.rst)). That item is the one open row, with its reason, in
 [signoff/pending](signoff/pending). The four planted faults (the dummy pad's ESD pair left out, one buffer
 load at half its length, the input device comb drawn narrow on one side, and the chopper clocked on both
-edges of TCK) were each caught in that run. The run took 1,993 s, over the 30 minutes that CI aims at (see
-the design notes).
+edges of TCK) were each caught in that run. The run took 1,527 s on eight cores, within the 30 minutes that
+CI aims at.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the figures at tt and at the worst
 corner, the test mode and the production tester's procedure.

@@ -62,7 +62,7 @@ Cp 13 fF and a transit-time pole at 3.98 GHz, bonded by 1 nH to each pad.
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone at commit 00f60fe, which ran
+Every figure in this section comes from one run of `.ci/run` on a clean clone at commit f097efd, which ran
 `signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`. In that run the input core is
 simulated from its extracted layout (capacitance only) and every other block from its schematic, which the
 Source column calls extracted, unless it says otherwise. Typical is the tt corner (1.80 V, 27 C). Worst is the worst of the five
@@ -80,17 +80,17 @@ resistance and capacitance at -20 and 85 C.
 | Power-down current | EN low, dark and with 30 uA | at most 5 uA | 3.1 nA | 0.35 uA | ff_hot | extracted, controller as routed gates |
 | PD above VDD in power-down | 30 uA of light | at most 100 mV | 41 mV | 52 mV | ss_hot | extracted |
 | Active supply current | PRBS7, 10 and 60 uA p-p on 30 uA | at most 3.2 mA at tt | 1.92 mA | | | extracted |
-| Test path after K | 10 MHz, 5 pF on TEST, dark photodiodes | within 1 dB | -0.07 dB | -0.46 dB | ss_cold | extracted |
+| Test path after K | 10 MHz, 5 pF on TEST, dark photodiodes | within 1 dB | -0.07 dB | -0.47 dB | ss_cold | extracted |
 | Off-switch leakage into PD (stretch) | 85 C | at most 200 pA | 2.2 pA | 11.3 pA | ff, 85 C | extracted |
 | Input capacitance mismatch | PD against PDD, 100 MHz to 1 GHz | at most 1 % | 0.14 % | 0.14 % | ss_cold | extracted |
 | Input admittance mismatch of the drawn core alone | 100 MHz to 1 GHz | at most 1 % | 0.15 % | 0.16 % | ss_cold | extracted, tt, ss_cold and ff_hot only |
 | Test switches closed outside test mode | power-up, enable, tester traffic with TMODE low | 0 | 0 | 0 | | extracted |
-| Break-before-make gap | every mode change | at least 1 ns | 50.5 ns | 50.3 ns | ff_cold | extracted |
+| Break-before-make gap | every mode change | at least 1 ns | 50.4 ns | 50.3 ns | ff_hot | extracted |
 | Eye opening | PRBS7 at 200 Mb/s, 10 and 60 uA p-p on 30 uA | at least 50 % | 168 % | 141 % | ff_cold, 60 uA p-p | extracted |
 | TIA phase margin | each half | at least 45 deg | 69.0 deg | 65.6 deg | ss_cold | extracted |
 | DC-balance loop phase margin | dark and at 30 uA | at least 60 deg | 71.3 deg | 68.5 deg | ff_cold, 30 uA | extracted |
 | Bias start-up | after EN and after a 100 us supply ramp | at most 1 us | 0.41 us | 0.46 us | ss_cold | schematic |
-| Supply rejection | 100 kHz to 100 MHz, dark and at 30 uA | at most 10 uA/V | 4.6 uA/V | 5.4 uA/V | ff_cold, 30 uA | extracted |
+| Supply rejection | 100 kHz to 100 MHz, dark and at 30 uA | at most 10 uA/V | 4.5 uA/V | 5.4 uA/V | ff_cold, 30 uA | extracted |
 | Supply rejection, mismatch | dark, 3 sigma of 20 samples at tt | at most 10 uA/V | 4.8 uA/V | | | extracted |
 | Model against transistors | transimpedance at 10 MHz | within 0.5 dB | 0.023 dB | 0.044 dB | ss_cold | model and extracted |
 | Controller bench failures | Icarus, around the model | 0 | 0 | | | model and RTL |
@@ -115,7 +115,7 @@ of 20 mismatch samples at tt, against the project's limit of 10 uA/V. For exampl
 
 ![Supply rejection](plot_supply_rejection.png)
 
-The curves come from `make plots` at commit e26155d (supply bench, input core extracted, other blocks
+The curves come from `make plots` at commit f097efd (supply bench, input core extracted, other blocks
 schematic), whose circuits are those of the run above.
 
 ## Test mode
@@ -189,7 +189,7 @@ below assumes them in place.
 The ratio K is the test path's transimpedance over the optical path's at 10 MHz, both with the dark
 photodiodes in place, taken once from the tt schematic (testpath bench: 71.88 dBOhm through the test pad,
 79.54 dBOhm optical). It is never recomputed at another corner. Over the five corners the test path stays
-within the row's 1 dB of the optical path after K (0.46 dB at worst in the run above), so an estimate of at
+within the row's 1 dB of the optical path after K (0.47 dB at worst in the run above), so an estimate of at
 least 75 dBOhm guarantees the specification's 74 dBOhm. The pass limit on TEST is therefore
 
     Zt_test >= 75 + K = 67.34 dBOhm, or V_test >= 29.6 mV peak.
@@ -236,7 +236,7 @@ pulls the output to zero within about 0.8 us and the slow loop holds it there.
 
 ![Wake-up](plot_wake.png)
 
-All three come from `make plots` at commit e26155d (ac, pattern and wake benches, input core extracted,
+All three come from `make plots` at commit f097efd (ac, pattern and wake benches, input core extracted,
 other blocks schematic).
 
 ## Long patterns
@@ -246,7 +246,7 @@ channel's real-number model, whose parameters are fitted from block simulations 
 which agrees with the transistors' transimpedance at 10 MHz within 0.044 dB at every corner.
 `make model-prbs` runs 32,767 bits at 200 Mb/s at 10 and 60 uA p-p on 30 uA, with the model fitted at tt
 and at the corners where the DC-balance loop is slowest (ss_hot) and fastest (ff_cold). The table comes
-from a run of that target at commit 91c5482, with the same model equations and circuits as the run above.
+from a run of that target at commit f097efd, the commit of the run above.
 
 | Fitted at | Loop unity gain | Eye opening | Worst baseline wander |
 |---|---|---|---|
