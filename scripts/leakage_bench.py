@@ -89,8 +89,6 @@ def main():
         deck = f"{title}\n.include {header}\n.include {netlist}\n{rest}"
         with open(os.path.join(folder, "leakage.sp"), "w") as handle:
             handle.write(deck)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
 
         # Run ngspice in the run folder
         print("leakage: running ngspice")
