@@ -253,7 +253,11 @@ LOOP mode read nothing near balance
    open and close together. The mux deck now reads 0.49, 0.69, 0.90 and 1.11 V at VCTL of 0, 0.225, 0.45
    and 0.675 V at tt, and 0.54 to 1.11 V over the same range at ss_cold (model bench, signoff sim). The
    modes, testpath, powerdown and noise benches read as before at tt, ff_cold and ff_hot (break-before-make
-   50.4 ns at tt and 50.5 ns at ff_cold, test path -0.07 dB, power-down 0.350 uA, noise 81.1 nA).
+   50.4 ns at tt and 50.5 ns at ff_cold, test path -0.07 dB, power-down 0.350 uA, noise 81.1 nA). Two
+   slips were met on the way. The lvt PMOS was first drawn at L = 0.15 um, below the shortest length its
+   model covers, and ngspice found no model for it, so it is 0.35 um. The model bench then fitted the loop
+   follower's pole at VCTL = 0.75 VDD, where the PMOS follower no longer conducts, and refused the
+   unstable fit, so it now fits the pole at the loop's own operating point.
 
 Controller flow
 ---------------

@@ -5,6 +5,8 @@ import argparse
 import re
 import sys
 
+# Keep the port order of the behavioural controller's subcircuit. OpenROAD's write_cdl
+# lists the ports in its own order and keeps escaped bus names such as mode\[0\].
 PORTS = ("TCK", "TDI", "TMODE", "EN", "READY",
          "CTL_INJ", "CTL_CHOP", "CTL_TOUT", "CTL_TLOOP", "VDD", "VSS")
 OUTPUT_PINS = {"X", "Y", "Q", "Q_N", "SUM", "COUT", "HI", "LO", "GCLK"}
