@@ -334,7 +334,8 @@ CI over its 30-minute aim (fixed)
    30-minute aim. Its ten pattern runs took 357 to 433 s each, held to a 20 ps step bound. With a 0.1 ns
    bound the pattern bench at tt took 73 and 90 s and read the same eye openings within 0.04 % (178.63 and
    168.11 % against 178.67 and 168.13 %) and the same supply current (signoff sim, extracted core). The
-   whole run at commit f097efd then took 1,527 s, with a spec check of 694 s and a fault check of 660 s.
+   whole run at commit f097efd then took 1,527 s, with a spec check of 694 s and a fault check of 660 s,
+   and the next at commit a6e762c took 1,624 s.
 
 Probes lost on the extracted core
    Once the channel ran on the extracted core, the op bench gave no value, because Magic named the header

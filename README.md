@@ -38,8 +38,8 @@ The block ports and bias lines are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit f097efd, "Read the loop's control
-voltage through a PMOS follower and a full T-switch, so LOOP mode covers the whole steering range"), which ran
+Every figure below comes from one run of `.ci/run` on a clean clone (commit a6e762c, "Say why the gate netlist
+is converted by its own script, and note the slips met in the LOOP readout"), which ran
 `signoff run signoff/illux.toml` (SIGNOFF PASS) and `signoff run signoff/input_core.toml` (SIGNOFF OPEN, its
 lvs item on the pending list). The input core is simulated from its extracted layout and every other block
 from its schematic. The model row compares the real-number model with those transistors, and the controller
@@ -83,7 +83,7 @@ Magic extracts under the kit's plain diode models while the schematic uses the `
 [doc/layout.rst](doc/layout.rst)). That item is the one open row, with its reason, in
 [signoff/pending](signoff/pending). The four planted faults (the dummy pad's ESD pair left out, one buffer
 load at half its length, the input device comb drawn narrow on one side, and the chopper clocked on both
-edges of TCK) were each caught in that run. The run took 1,527 s on eight cores, within the 30 minutes that
+edges of TCK) were each caught in that run. The run took 1,624 s on eight cores, within the 30 minutes that
 CI aims at.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the figures at tt and at the worst

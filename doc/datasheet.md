@@ -62,7 +62,7 @@ Cp 13 fF and a transit-time pole at 3.98 GHz, bonded by 1 nH to each pad.
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone at commit f097efd, which ran
+Every figure in this section comes from one run of `.ci/run` on a clean clone at commit a6e762c, which ran
 `signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`. In that run the input core is
 simulated from its extracted layout (capacitance only) and every other block from its schematic, which the
 Source column calls extracted, unless it says otherwise. Typical is the tt corner (1.80 V, 27 C). Worst is the worst of the five
@@ -246,7 +246,7 @@ channel's real-number model, whose parameters are fitted from block simulations 
 which agrees with the transistors' transimpedance at 10 MHz within 0.044 dB at every corner.
 `make model-prbs` runs 32,767 bits at 200 Mb/s at 10 and 60 uA p-p on 30 uA, with the model fitted at tt
 and at the corners where the DC-balance loop is slowest (ss_hot) and fastest (ff_cold). The table comes
-from a run of that target at commit f097efd, the commit of the run above.
+from a run of that target at commit f097efd, whose circuits are those of the run above.
 
 | Fitted at | Loop unity gain | Eye opening | Worst baseline wander |
 |---|---|---|---|
