@@ -25,15 +25,15 @@ vtdi tdi 0 pwl(0 0 2.475u 0 2.476u {vdd} 2.525u {vdd} 2.526u 0 2.575u 0 2.576u {
 xbench light en tck tdi tmode outp outn test vdd tester_bench
 
 .control
-* GAIN held for 10 us from 3.05 us; its last 5 us are measured
+* GAIN held for 2.35 us from 3.05 us; its last 0.5 us are measured
 save outp outn test
-tran 0.5n 13.1u
+tran 0.5n 5.4u
 let frequency = 10e6
 let light_peak = 2e-6
 let optical_start = 1.2u
 let optical_stop = 2.2u
-let window_start = 8.1u
-let window_stop = 13.1u
+let window_start = 4.9u
+let window_stop = 5.4u
 print ratio_db frequency light_peak optical_start optical_stop window_start window_stop > testpath_settings.txt
 set wr_singlescale
 let vdiff = v(outp) - v(outn)

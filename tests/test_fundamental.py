@@ -60,6 +60,14 @@ def test_known_transimpedances(tmp_path):
     assert found["error_db"] == pytest.approx(0.0, abs=0.05)
 
 
+def test_five_periods_at_the_record_end(tmp_path):
+    # Window of five periods that ends on the record's last sample
+    write_case(tmp_path, zt_test=10e3, zt_opt_db=86.0, ratio=-6.0, window=(4.6995e-6, 5.1995e-6))
+    found = figures(run(tmp_path))
+    assert found["zt_test_dbohm"] == pytest.approx(80.0, abs=0.05)
+    assert found["error_db"] == pytest.approx(0.0, abs=0.05)
+
+
 def test_double_test_path_reads_6_db(tmp_path):
     write_case(tmp_path, zt_test=20e3, zt_opt_db=86.0, ratio=-6.0)
     assert figures(run(tmp_path))["error_db"] == pytest.approx(20 * math.log10(2), abs=0.05)
