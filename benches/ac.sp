@@ -20,6 +20,10 @@ meas ac peak_dbohm max zt from=10e6 to=3e9
 let peaking_db = peak_dbohm - zt_dbohm
 echo "peaking_db = $&peaking_db"
 
+* measure the output balance, OUTP over OUTN single-ended
+let balance = db(v(outp)) - db(v(outn))
+meas ac balance_db find balance at=10e6
+
 * keep the curve for the datasheet
 set wr_singlescale
 wrdata zt_curve.txt zt
