@@ -1124,3 +1124,190 @@ The repaired loop broke two of the model's fits
    bench reads error_db 0.144 dB at ss_cold and 0.056 to 0.117 dB elsewhere, and the band figure 0.21 to
    0.29 dB (model bench at each corner, extracted core).
 
+
+CI time
+-------
+
+A clean clone's ``.ci/run`` took 47 min 50 s on eight cores. The entries below shorten the test path's
+record, take the zap rows to the cases that bind them, and move the planted buffer fault to a bench that runs
+in seconds. Unless a note says otherwise, figures come from ``signoff sim
+signoff/illux.toml`` with the extracted input core and every other block from its schematic. Times come from
+``/usr/bin/time`` around one ``signoff sim`` call, with at most three runs at a time on a shared eight-core
+machine.
+
+Buffer fault on the test path
+   The planted fault that draws OUTP's buffer load at half its length (``tests/faults/buffer_load_half.patch``)
+   was caught by test_path, so the faults phase reran the testpath bench at five corners, two at a time, and
+   took 16 minutes. The fault now fails the project row output_balance on the ac bench, whose run takes about
+   8 s. The row reads OUTP over OUTN single-ended transimpedance at 10 MHz, dark. The test path taps OUTP
+   alone and divides by a ratio K fixed at tt, so it assumes that OUTP carries a fixed share of the
+   differential output. OUTP's share moves by half of any change in the balance of a nearly antiphase pair,
+   so the 0.1 dB that the test-path budget allows for output asymmetry is 0.2 dB of balance. The limits are
+   0.2 dB either side of the tt figure of -0.18 dB, from -0.38 to +0.02 dB.
+
+   The balance is not zero by design. Only half A carries the signal (DB sits 43 dB below DA at 10 MHz), so
+   the buffer sees a common-mode input of half the differential one, and its common-mode gain leaves OUTP
+   below OUTN (the outputs' common mode is 35.6 dB below their difference at tt, ac bench with the probes
+   added for that run). With the fault the row was run in a scratch copy of the tree, patched and built with
+   ``make netlists layout``:
+
+   =======  ==========  ==========
+   Corner   Design      Fault
+   =======  ==========  ==========
+   tt       -0.180 dB   -5.179 dB
+   ss_cold  -0.276 dB   -5.275 dB
+   ss_hot   -0.262 dB   -5.300 dB
+   ff_cold  -0.135 dB   -5.110 dB
+   ff_hot   -0.123 dB   -5.128 dB
+   =======  ==========  ==========
+
+   The design keeps 0.10 dB of margin at ss_cold, and the fault fails the row at all five corners by about
+   4.7 dB, while its transimpedance still reads 75.9 dBOhm at ff_cold and passes. No shorter bench reads OUTP
+   alone. The model bench fits OUTP's gain as well, but its five runs took 545 s of CPU in CI.
+
+Test path record
+   The testpath deck held GAIN for 10 us from 3.05 us and measured the last 5 us, 13.1 us in all at a 0.5 ns
+   step bound. The pad's fundamental was taken again from each full record over windows of 0.5 to 2 us
+   ending between 4.6 and 7 us. After GAIN starts, the pad's level creeps for about 2 us at the slow
+   corners, and early windows read high until it settles. The record now ends at 5.4 us and measures the
+   five periods from 4.9 us. A record that ended at 5.0 us read 0.018 dB high at ss_cold, too close to
+   0.02 dB. K stays -7.66 dB, and ``tests/test_fundamental.py`` has a case whose five-period window ends on
+   the record's last sample. Each corner below was run once with each record, and the shift is the short
+   record's figure less the full one's:
+
+   =======  ==========  ==========  ==========
+   Corner   13.1 us     5.4 us      Shift
+   =======  ==========  ==========  ==========
+   tt       -0.0088 dB  -0.0083 dB  0.0005 dB
+   ss_cold  -0.4255 dB  -0.4183 dB  0.0072 dB
+   ss_hot   -0.3772 dB  -0.3680 dB  0.0092 dB
+   ff_cold  0.3203 dB   0.3209 dB   0.0006 dB
+   ff_hot   0.1201 dB   0.1194 dB   -0.0007 dB
+   =======  ==========  ==========  ==========
+
+Zap cases
+   The hbm bench ran 60 cases, three pads, two polarities and two grounded rails at five corners, which took
+   1,613 s of CPU in CI. The table gives every case (hbm bench, each corner with ``-j 3``). The rail is the
+   grounded one, and the other is open. The last column names the rows that run the case. Every pad reads its highest gate voltage at ss_cold with +500 V to
+   VSS, at least 0.22 V above any other case of that pad, so hbm_gate_v runs those three cases. The diode
+   current is set by the zap network's 1.5 kOhm, and a pad and polarity read within 3 % over the corners and
+   rails. PD and PDD read the highest figure at -500 V to VSS at ss_cold (6.741 mA/um, tied with ff_cold), so
+   hbm_diode_ma_per_um runs both polarities on every pad to VSS at ss_cold. The TEST pad's own highest,
+   6.291 mA/um at +500 V to VDD at ss_hot and ff_hot, is 0.05 mA/um above its case in the row. The two rows
+   share their three positive runs, so the bench now makes six runs, which took 105 s of CPU with ``-j 1``
+   against 1,014 s for the 60 cases.
+
+   ====  ======  ====  =======  ==========  =============  ===============
+   Pad   Zap     Rail  Corner   gate_v (V)  Diode (mA/um)  Row
+   ====  ======  ====  =======  ==========  =============  ===============
+   PD    +500 V  VSS   tt       3.235       4.200
+   PD    +500 V  VSS   ss_cold  3.474       4.198          both
+   PD    +500 V  VSS   ss_hot   3.186       4.203
+   PD    +500 V  VSS   ff_cold  3.218       4.197
+   PD    +500 V  VSS   ff_hot   3.009       4.203
+   PD    +500 V  VDD   tt       1.864       4.211
+   PD    +500 V  VDD   ss_cold  1.953       4.208
+   PD    +500 V  VDD   ss_hot   1.783       4.214
+   PD    +500 V  VDD   ff_cold  1.923       4.208
+   PD    +500 V  VDD   ff_hot   1.763       4.214
+   PD    -500 V  VSS   tt       1.864       6.738
+   PD    -500 V  VSS   ss_cold  1.892       6.741          diode
+   PD    -500 V  VSS   ss_hot   1.808       6.738
+   PD    -500 V  VSS   ff_cold  1.892       6.741
+   PD    -500 V  VSS   ff_hot   1.808       6.737
+   PD    -500 V  VDD   tt       2.730       6.722
+   PD    -500 V  VDD   ss_cold  2.798       6.724
+   PD    -500 V  VDD   ss_hot   2.734       6.721
+   PD    -500 V  VDD   ff_cold  2.672       6.726
+   PD    -500 V  VDD   ff_hot   2.638       6.722
+   PDD   +500 V  VSS   tt       3.224       4.200
+   PDD   +500 V  VSS   ss_cold  3.475       4.198          both
+   PDD   +500 V  VSS   ss_hot   3.188       4.203
+   PDD   +500 V  VSS   ff_cold  3.218       4.197
+   PDD   +500 V  VSS   ff_hot   3.009       4.203
+   PDD   +500 V  VDD   tt       1.858       4.211
+   PDD   +500 V  VDD   ss_cold  1.947       4.208
+   PDD   +500 V  VDD   ss_hot   1.777       4.214
+   PDD   +500 V  VDD   ff_cold  1.917       4.208
+   PDD   +500 V  VDD   ff_hot   1.758       4.214
+   PDD   -500 V  VSS   tt       1.864       6.738
+   PDD   -500 V  VSS   ss_cold  1.892       6.741          diode
+   PDD   -500 V  VSS   ss_hot   1.808       6.737
+   PDD   -500 V  VSS   ff_cold  1.892       6.741
+   PDD   -500 V  VSS   ff_hot   1.808       6.737
+   PDD   -500 V  VDD   tt       2.729       6.722
+   PDD   -500 V  VDD   ss_cold  2.797       6.724
+   PDD   -500 V  VDD   ss_hot   2.734       6.721
+   PDD   -500 V  VDD   ff_cold  2.671       6.726
+   PDD   -500 V  VDD   ff_hot   2.638       6.722
+   TEST  +500 V  VSS   tt       3.276       6.257
+   TEST  +500 V  VSS   ss_cold  3.570       6.241          both
+   TEST  +500 V  VSS   ss_hot   3.297       6.274
+   TEST  +500 V  VSS   ff_cold  3.270       6.241
+   TEST  +500 V  VSS   ff_hot   3.026       6.275
+   TEST  +500 V  VDD   tt       1.864       6.274
+   TEST  +500 V  VDD   ss_cold  1.942       6.258
+   TEST  +500 V  VDD   ss_hot   1.783       6.291
+   TEST  +500 V  VDD   ff_cold  1.923       6.258
+   TEST  +500 V  VDD   ff_hot   1.757       6.291
+   TEST  -500 V  VSS   tt       1.739       6.180
+   TEST  -500 V  VSS   ss_cold  1.759       6.210          diode
+   TEST  -500 V  VSS   ss_hot   1.713       6.173
+   TEST  -500 V  VSS   ff_cold  1.747       6.208
+   TEST  -500 V  VSS   ff_hot   1.790       6.167
+   TEST  -500 V  VDD   tt       3.170       6.059
+   TEST  -500 V  VDD   ss_cold  3.343       6.081
+   TEST  -500 V  VDD   ss_hot   3.209       6.086
+   TEST  -500 V  VDD   ff_cold  3.091       6.035
+   TEST  -500 V  VDD   ff_hot   2.909       6.071
+   ====  ======  ====  =======  ==========  =============  ===============
+
+   The table holds for the present edge (7.5 uH in the zap network). A faster edge goes into both rows' ``at`` as one more
+   parameter, and its binding corner and cases must be read again from all 60 cases at that edge.
+
+Pattern and modes records
+   The pattern bench runs 1.93 us and takes its eye over the 255 bits after the first PRBS7 period. From the
+   full records at 60 uA p-p, a record cut at 1.40 us reads the same eye at tt (168.147 %) and ff_cold
+   (140.678 %), because their lowest one falls at bits 267 and 261. At ss_hot (195.84 %) and ss_cold
+   (164.38 %), however, the lowest one is the last bit measured (bit 381), so any shorter record reads 0.16 %
+   and 0.28 % more, and the record stays as it is. The eye at the slow corners is still narrowing at the
+   record's end, by those 0.16 and 0.28 % over its last 0.53 us. The modes bench runs 17.1 us, and its twelve GAIN, QUIET,
+   LOOP and NORMAL frames follow one another every 0.8 us from 7.75 us to the last change at 16.55 us, so the
+   record cannot lose a frame without losing a mode change that break_before_make covers. It read
+   closed_outside_test 0 and bbm_gap_ns 50.367 ns at tt, and stays as it is.
+
+Run times
+   One run of each bench on the machine above:
+
+   =========  ===================  =============  =============
+   Bench      Corner and case      Wall           CPU
+   =========  ===================  =============  =============
+   ac         tt                   8.9 s          8.2 s
+   ac         four other corners   8.1 to 10.1 s  7.2 to 8.9 s
+   testpath   tt, 13.1 us          145 s          141 s
+   testpath   ss_cold, 13.1 us     129 s          125 s
+   testpath   ss_hot, 13.1 us      167 s          152 s
+   testpath   ff_cold, 13.1 us     181 s          177 s
+   testpath   ff_hot, 13.1 us      188 s          183 s
+   testpath   tt, 5.4 us           78 s           65 s
+   testpath   ss_cold, 5.4 us      68 s           58 s
+   testpath   ss_hot, 5.4 us       66 s           61 s
+   testpath   ff_cold, 5.4 us      80 s           69 s
+   testpath   ff_hot, 5.4 us       66 s           65 s
+   hbm        12 cases, tt         78 s           207 s
+   hbm        12 cases, ss_cold    80 s           214 s
+   hbm        12 cases, ss_hot     70 s           191 s
+   hbm        12 cases, ff_cold    68 s           179 s
+   hbm        12 cases, ff_hot     91 s           223 s
+   hbm        rows' 6, ss_cold     111 s          105 s
+   pattern    tt, 60 uA p-p        59 s           58 s
+   pattern    tt, 10 uA p-p        63 s           59 s
+   pattern    ff_cold, 60 uA p-p   69 s           69 s
+   pattern    ss_hot, 60 uA p-p    76 s           73 s
+   pattern    ss_cold, 60 uA p-p   73 s           70 s
+   modes      tt                   109 s          107 s
+   =========  ===================  =============  =============
+
+   The hbm runs with 12 cases used three cores each, and the others one. The testpath spec now costs about
+   0.41 of its former CPU, the hbm rows a tenth, and the buffer fault five ac runs in place of five testpath
+   runs.
