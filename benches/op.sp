@@ -71,5 +71,17 @@ let steer_tail_mv = (margin lt steer_tail_mv) * margin + (margin ge steer_tail_m
 let margin = 1000 * (abs(@m.xbench.xrx.xchannel.xloop.xmt3.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xbench.xrx.xchannel.xloop.xmt3.msky130_fd_pr__pfet_01v8[vdsat]))
 let steer_tail_mv = (margin lt steer_tail_mv) * margin + (margin ge steer_tail_mv) * steer_tail_mv
 echo "steer_tail_mv = $&steer_tail_mv"
+
+* loop sinks and the slow tail, V_DS above V_DSAT
+let loop_sinks_mv = 1e6
+let margin = 1000 * (@m.xbench.xrx.xchannel.xloop.xmbs1.msky130_fd_pr__nfet_01v8[vds] - @m.xbench.xrx.xchannel.xloop.xmbs1.msky130_fd_pr__nfet_01v8[vdsat])
+let loop_sinks_mv = (margin lt loop_sinks_mv) * margin + (margin ge loop_sinks_mv) * loop_sinks_mv
+let margin = 1000 * (@m.xbench.xrx.xchannel.xloop.xmbs2.msky130_fd_pr__nfet_01v8[vds] - @m.xbench.xrx.xchannel.xloop.xmbs2.msky130_fd_pr__nfet_01v8[vdsat])
+let loop_sinks_mv = (margin lt loop_sinks_mv) * margin + (margin ge loop_sinks_mv) * loop_sinks_mv
+let margin = 1000 * (@m.xbench.xrx.xchannel.xloop.xm8.msky130_fd_pr__nfet_01v8[vds] - @m.xbench.xrx.xchannel.xloop.xm8.msky130_fd_pr__nfet_01v8[vdsat])
+let loop_sinks_mv = (margin lt loop_sinks_mv) * margin + (margin ge loop_sinks_mv) * loop_sinks_mv
+let margin = 1000 * (@m.xbench.xrx.xchannel.xloop.xmts.msky130_fd_pr__nfet_01v8[vds] - @m.xbench.xrx.xchannel.xloop.xmts.msky130_fd_pr__nfet_01v8[vdsat])
+let loop_sinks_mv = (margin lt loop_sinks_mv) * margin + (margin ge loop_sinks_mv) * loop_sinks_mv
+echo "loop_sinks_mv = $&loop_sinks_mv"
 .endc
 .end
