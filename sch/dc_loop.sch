@@ -484,11 +484,23 @@ C {lab_pin.sym} 3820 750 0 1 {name=lMDL4_b lab=VSS}
 C {lab_pin.sym} 3820 720 0 1 {name=lMDL4_d lab=READYD}
 C {lab_pin.sym} 3820 780 0 1 {name=lMDL4_s lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 2300 0 0 {name=MBC L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 580 2300 0 0 {name=lMBC_g lab=VBN_GM}
+C {lab_pin.sym} 580 2300 0 0 {name=lMBC_g lab=VBCG}
 C {lab_pin.sym} 620 2300 0 1 {name=lMBC_b lab=VSS}
 C {lab_pin.sym} 620 2270 0 1 {name=lMBC_d lab=VB}
 C {lab_pin.sym} 620 2330 0 1 {name=lMBC_s lab=VBC}
-T {replica cascode. With CVB it holds VB to VDD, so VBN_GM ripple reaches VREF less.} 660 2290 0 0 0.2 0.2 {}
+T {replica cascode. With CVB it holds VB to VDD, so VBN_GM ripple reaches VREF less. Its gate has its own line, because on VBN_GM it left MBS1 and MBS2 short of V_DSAT at the hot corners.} 660 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 2500 0 0 {name=MBCS L=1 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 580 2500 0 0 {name=lMBCS_g lab=VBP_GM}
+C {lab_pin.sym} 620 2500 0 1 {name=lMBCS_b lab=VDD}
+C {lab_pin.sym} 620 2470 0 1 {name=lMBCS_s lab=VDD}
+C {lab_pin.sym} 620 2530 0 1 {name=lMBCS_d lab=VBCG}
+T {VBP_GM unit} 660 2490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2500 0 0 {name=MBCD L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 2500 0 0 {name=lMBCD_g lab=VBCG}
+C {lab_pin.sym} 1020 2500 0 1 {name=lMBCD_b lab=VSS}
+C {lab_pin.sym} 1020 2470 0 1 {name=lMBCD_d lab=VBCG}
+C {lab_pin.sym} 1020 2530 0 1 {name=lMBCD_s lab=VSS}
+T {cascode gate, 1/1 on one VBP_GM unit. At four times the sinks' current density it sets VBCG 0.15 to 0.20 V above VBN_GM, so MBS1 and MBS2 keep 0.12 to 0.14 V beyond V_DSAT at every corner.} 1060 2490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 2300 0 0 {name=CVB W=29 L=29 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 2270 0 1 {name=lCVB_p lab=VB}
 C {lab_pin.sym} 1000 2330 0 1 {name=lCVB_m lab=VDD}
