@@ -4,10 +4,12 @@ ILLUX DC-balance loop gain
 .include $ROOT/spice/illux.spice
 
 * The loop is differential and crosses the pads on two wires, so the probe
-* drives both steering drains (lp, lpd) in antiphase. The controller holds
-* its outputs low while TMODE is low, so TMODE and the CTL lines are tied to
-* VSS.
-xrx pd pdd fa fb lp lpd outp outn test en ibias 0 0 0 0 0 ready vdd 0 illux_channel
+* drives both steering joins at their pad ends (lp, lpd) in antiphase. The
+* controller holds its outputs low while TMODE is low, so TMODE and the CTL
+* lines are tied to VSS.
+xrx pd pdd fa fb la lb outp outn test en ibias 0 0 0 0 0 ready vdd 0 illux_channel
+xjoina lp la 0 steering_join
+xjoinb lpd lb 0 steering_join
 
 * bench: photodiode at iavg
 vdd vdd 0 {vdd}

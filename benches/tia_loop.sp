@@ -6,7 +6,9 @@ ILLUX TIA loop gain
 vdd vdd 0 {vdd}
 ven en_drive 0 {vdd}
 xaround 0 en_drive pd pdd outp outn test ibias en vdd bench_around
-xrx pd pdd fa fb pd pdd outp outn test en ibias 0 0 0 0 0 ready vdd 0 illux_channel
+xrx pd pdd fa fb la lb outp outn test en ibias 0 0 0 0 0 ready vdd 0 illux_channel
+xjoina pd la 0 steering_join
+xjoinb pdd lb 0 steering_join
 
 * Tian probes at the labelled ends of the feedback joins. Each join's metal resistor
 * in the core is opened below, and a copy of it closes the loop through the probe.
