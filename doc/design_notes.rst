@@ -1124,3 +1124,111 @@ The repaired loop broke two of the model's fits
    bench reads error_db 0.144 dB at ss_cold and 0.056 to 0.117 dB elsewhere, and the band figure 0.21 to
    0.29 dB (model bench at each corner, extracted core).
 
+Cascode sinks and steering joins
+--------------------------------
+
+The figures in this section come from ``signoff sim signoff/illux.toml`` at the corner named, with the
+extracted input core and every other block from its schematic.
+
+Replica sinks short of V_DSAT
+   MBC, the cascode over the replica sinks MBS1 and MBS2, had its gate on VBN_GM, the sinks' own gate line.
+   Its source then sat one lvt V_GS below VBN_GM, at 0.11 to 0.15 V, which left the sinks 27 mV short of
+   V_DSAT at ss_hot and ff_hot. No op row covered them. The op bench now prints ``loop_sinks_mv``, the least
+   V_DS - V_DSAT over MBS1, MBS2, M8 and the slow tail MTS, and the row ``op_loop_sinks`` holds it above
+   0 mV, dark and at 30 uA. M8 and MTS keep at least 367 mV and 710 mV (ss_hot, 30 uA), so the sinks set
+   the figure.
+
+   MBC now has its own gate line, VBCG, fed by a VBP_GM unit (MBCS) into an nfet_01v8 diode of 1/1 um
+   (MBCD). At a unit's current the diode runs at four times the sinks' current density, so VBCG sits
+   0.15 to 0.20 V above VBN_GM (0.88 to 0.91 V). MBC keeps at least 402 mV beyond its own V_DSAT
+   (ss_hot). A wider MBC on VBN_GM was tried first. At 128/0.5 um it gave the sinks 92 to 113 mV, but the
+   supply bench read 7.09 uA/V at ff_cold, dark, so it was not kept. The table gives ``loop_sinks_mv``,
+   which is the same dark and at 30 uA (op bench).
+
+   ========  ========  ========
+   Corner    Before    Now
+   ========  ========  ========
+   tt        -5.2 mV   130.4 mV
+   ss_cold   8.2 mV    128.1 mV
+   ss_hot    -26.7 mV  122.9 mV
+   ff_cold   13.7 mV   136.6 mV
+   ff_hot    -26.5 mV  134.4 mV
+   ========  ========  ========
+
+Replica current at its design value
+   Out of triode, the sinks draw their full two units, and the replica current rose by 8 to 16 %
+   (17.0 to 18.9 uA at tt, 15.1 to 17.5 uA at ss_hot). VB fell by 24 to 52 mV, so VREF and with it both
+   steering gates rose. The pair's margin grew and the tail's shrank. The sinks' larger transconductance
+   also carries more of VBN_GM's supply ripple and noise into VB, and from there through MRF into VREF. In
+   the triode the cascode and the sinks had acted as one longer device with less current, which kept that
+   path weaker. The noise bench's device contributions show it: MBS1, MBS2 and the bias cell's VBN_GM
+   diode account for most of the rise in input noise. The table compares the loop before and after the new
+   gate line, both without the steering joins below.
+
+   ===================================  ========================  ========================
+   Figure                               Before                    Now
+   ===================================  ========================  ========================
+   op_steer_pair, least                 78.1 mV (ff_hot, dark)    131.8 mV (ff_hot, dark)
+   op_steer_tail, least                 78.1 mV (ss_hot, 30 uA)   32.0 mV (ss_hot, 30 uA)
+   supply_rejection, worst              5.25 uA/V (ff_cold)       5.77 uA/V (ff_cold)
+   supply_rejection_mismatch            5.04 uA/V (tt)            5.49 uA/V (tt)
+   dc_loop_stability, least             69.69 deg (ff_cold)       69.55 deg (ff_cold)
+   input_noise                          83.3 nA (ff_hot)          85.6 nA (ff_hot)
+   Bandwidth                            441.8 MHz (ss_hot)        442.4 MHz (ss_hot)
+   ===================================  ========================  ========================
+
+   The dark supply figure rose at every corner (tt 4.56 to 5.03, ss_cold 5.22 to 5.61, ss_hot 4.54 to
+   5.10 and ff_hot 4.63 to 5.44 uA/V), and the loop's unity gain moved by at most 26 kHz (ff_hot, dark).
+   RREF and RCTL at 16 kOhm in place of 17.6 kOhm lower the gates back and were run once as a check, not
+   kept: op_steer_tail 61.6 mV (ss_hot, 30 uA), op_steer_pair 92.6 mV (ff_hot, dark), 5.38 uA/V
+   (ff_cold, dark), 71.5 deg (ff_cold, 30 uA) and 84.8 nA (ff_hot).
+
+   The op bench on ``signoff/crossed/illux_crossed.toml`` reads ``loop_sinks_mv`` of 120 to 145 mV at
+   sf_162_cold, sf_162_hot, fs_198_hot, fs_162_hot, ss_198_cold and ff_162_hot, against -37 to 18 mV
+   before at the first four. The higher gates move the steering misses at the crossings. The pair's dark
+   margin goes from -80 to -18 mV at fs_198_hot and from -75 to -15 mV at fs_162_hot, while the tail's
+   margin at 30 uA falls from 36 to -13 mV at sf_162_hot and from 26 to 9 mV at sf_162_cold.
+
+Steering joins
+   The channel tied the steering drains LA and LB to PD and PDD through its ports, which is an ideal short
+   between two blocks. Until the loop is drawn, ``illux_analog`` joins each side through
+   ``steering_join``, the same on both sides. It is the wire for a loop block beside the core with its
+   steering units on the axis. The wire runs 150 um on metal 4, 0.4 um wide, out along the core's edge
+   and down its outer side to the pad band.
+
+   ==================  =======================================================================
+   Part                Value and source
+   ==================  =======================================================================
+   Resistance          ``res_generic_m4``, W = 0.4 um, L = 150 um, from the kit's 0.046 Ohm/sq
+                       over a 0.375 um electrical width: 18.4 Ohm at tt, 13.3 Ohm at ff_cold and
+                       25.6 Ohm at ss_hot
+   Capacitance to VSS  11.5 fF, 5.75 fF at each end, from Magic's metal 4 figures over field
+                       (8.42 aF/um2 of area and 36.68 aF/um of edge)
+   ==================  =======================================================================
+
+   The benches that instantiate ``illux_channel`` use the same join. The dc_loop bench breaks the loop
+   at the joins' pad ends, so its probe sees the same circuit as the channel at zero injection, and the
+   tia_loop bench joins LA and LB to the pads through them. The model's front and buffer decks
+   (``model/decks``) join the loop to the pads without the wire.
+
+   The joins add about 11.5 fF to each input. The table compares the loop with its new gate line, without
+   and with the joins.
+
+   ==========================  ==================  ==================  =========================
+   Figure                      Without joins       With joins          Bench, corner
+   ==========================  ==================  ==================  =========================
+   pad_symmetry                0.089 %             0.085 %             symmetry, ff_hot (worst)
+   Bandwidth                   442.4 MHz           433.2 MHz           ac, ss_hot
+   Bandwidth                   610.5 MHz           600.3 MHz           ac, ff_cold
+   Transimpedance at 10 MHz    78.04 dBOhm         78.04 dBOhm         ac, ff_cold
+   input_noise                 85.63 nA            85.63 nA            noise, ff_hot
+   dc_loop_stability           69.55 deg           69.55 deg           dc_loop, ff_cold, 30 uA
+   supply_rejection            5.77 uA/V           5.77 uA/V           supply, ff_cold, dark
+   supply_rejection_mismatch   5.49 uA/V           5.49 uA/V           supply, tt, 20 samples
+   ==========================  ==================  ==================  =========================
+
+   pad_symmetry reads 0.073 to 0.085 % over the five corners with the joins, against 0.076 to 0.089 %
+   without them. With the joins the tia_loop bench reads 67.6 deg at ss_cold, and the hbm bench's four
+   zaps on PD at ss_cold read at most 3.42 V of gate voltage and 6.74 mA/um. With both changes in this
+   section, the wake bench's nominal sample at ss_cold with 60 uA p-p reads a wake-up of 1.82 us and a
+   late offset of 1.47 mV, against 1.78 us and 1.06 mV before them.
