@@ -7,6 +7,9 @@ vdd vdd 0 {vdd}
 ven en 0 {vdd}
 xbench light en outp outn vdd receiver_bench
 
+* KLU solves this channel a little faster than the default solver
+.options klu
+
 * photocurrent: 30 uA average, PRBS7 of ipp from 10 ns on
 alight %vd([light 0]) prbs
 .model prbs filesource (file="$ROOT/build/stim/prbs7.pwl" amploffset=[30] amplscale=[{ipp*1e6}]

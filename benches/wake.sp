@@ -11,6 +11,9 @@ vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 0 0.2u 0 0.2005u {vdd})
 xbench light en_drive outp outn vdd receiver_bench cblock=1p
 
+* KLU solves this channel about a tenth faster than the default solver
+.options klu
+
 * photocurrent: PRBS7 of ipp on 30 uA from 10 ns on, 12 periods to 7.6 us
 alight %vd([light 0]) prbs
 .model prbs filesource (file="$ROOT/build/stim/prbs7.pwl" amploffset=[30] amplscale=[{ipp*1e6}]

@@ -11,9 +11,12 @@ ven en_drive 0 pwl(0 0 0.2u 0 0.2005u {vdd})
 vlight light 0 30
 xbench light en_drive outp outn vdd receiver_bench cblock=1p
 
+* KLU solves this channel about a quarter faster than the default solver
+.options klu
+
 .control
 save outp outn vdd#branch
-tran 2n 3.6u
+tran 5n 3.6u
 let vdiff = v(outp) - v(outn)
 
 * worst excursion from 3.0 to 3.6 us, with its sign

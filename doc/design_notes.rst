@@ -1312,7 +1312,7 @@ Run times
    The hbm runs with 12 cases used three cores each, and the others one. The testpath spec now costs about
    0.41 of its former CPU, the hbm rows a tenth, and the buffer fault five ac runs in place of five testpath
    runs.
-=======
+
 Cascode sinks and steering joins
 --------------------------------
 

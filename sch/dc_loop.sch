@@ -71,18 +71,18 @@ C {lab_pin.sym} 220 -200 0 1 {name=l16 lab=VDD}
 C {lab_pin.sym} 220 -230 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 220 -170 0 1 {name=l18 lab=QD}
 T {divider diode, 10 uA} 260 -210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MQS L=4 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MQS L=4 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 -200 0 0 {name=l19 lab=QD}
 C {lab_pin.sym} 620 -200 0 1 {name=l20 lab=VDD}
 C {lab_pin.sym} 620 -230 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 620 -170 0 1 {name=l22 lab=ND}
-T {1.25 uA copy} 660 -210 0 0 0.2 0.2 {}
+T {5 uA copy} 660 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MN L=4 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -200 0 0 {name=l23 lab=ND}
 C {lab_pin.sym} 1020 -200 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 1020 -230 0 1 {name=l25 lab=ND}
 C {lab_pin.sym} 1020 -170 0 1 {name=l26 lab=VSS}
-T {1.25 uA diode} 1060 -210 0 0 0.2 0.2 {}
+T {5 uA diode} 1060 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 -200 0 0 {name=MTS L=4 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1380 -200 0 0 {name=l27 lab=ND}
 C {lab_pin.sym} 1420 -200 0 1 {name=l28 lab=VSS}
@@ -93,30 +93,30 @@ C {sky130_fd_pr/nfet_01v8.sym} -200 -50 0 0 {name=M1 L=2 W=40 nf=1 mult=1 ad=11.
 C {lab_pin.sym} -220 -50 0 0 {name=l31 lab=SP}
 C {lab_pin.sym} -180 -50 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} -180 -80 0 1 {name=l33 lab=D1}
-C {lab_pin.sym} -180 -20 0 1 {name=l34 lab=OTAT}
-T {slow pair in weak inversion. Its gates are crossed, because the output converter inverts.} -140 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} -180 -20 0 1 {name=l34 lab=S1}
+T {slow pair. Its gates are crossed, because the output converter inverts.} -140 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -50 0 0 {name=M2 L=2 W=40 nf=1 mult=1 ad=11.6 pd=80.58 as=11.6 ps=80.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 -50 0 0 {name=l35 lab=SN}
 C {lab_pin.sym} 620 -50 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 620 -80 0 1 {name=l37 lab=X}
-C {lab_pin.sym} 620 -20 0 1 {name=l38 lab=OTAT}
+C {lab_pin.sym} 620 -20 0 1 {name=l38 lab=S2}
 T {matches M1} 660 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 100 0 0 {name=M3 L=4 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 100 0 0 {name=M3 L=6 W=72 nf=1 mult=1 ad=20.88 pd=144.58 as=20.88 ps=144.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -220 100 0 0 {name=l39 lab=D1}
-C {lab_pin.sym} -180 100 0 1 {name=l40 lab=VDD}
-C {lab_pin.sym} -180 70 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} -180 100 0 1 {name=l40 lab=S3}
+C {lab_pin.sym} -180 70 0 1 {name=l41 lab=S3}
 C {lab_pin.sym} -180 130 0 1 {name=l42 lab=D1}
-T {slow loads} -140 90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 100 0 0 {name=M4 L=4 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {slow loads. Large area, because the pair degeneration passes their mismatch to the input about four times larger.} -140 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 100 0 0 {name=M4 L=6 W=72 nf=1 mult=1 ad=20.88 pd=144.58 as=20.88 ps=144.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 100 0 0 {name=l43 lab=D1}
-C {lab_pin.sym} 620 100 0 1 {name=l44 lab=VDD}
-C {lab_pin.sym} 620 70 0 1 {name=l45 lab=VDD}
+C {lab_pin.sym} 620 100 0 1 {name=l44 lab=S4}
+C {lab_pin.sym} 620 70 0 1 {name=l45 lab=S4}
 C {lab_pin.sym} 620 130 0 1 {name=l46 lab=X}
 T {matches M3} 660 90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 250 0 0 {name=M6 L=1 W=192 nf=1 mult=1 ad=55.68 pd=384.58 as=55.68 ps=384.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} -220 250 0 0 {name=l47 lab=X}
 C {lab_pin.sym} -180 250 0 1 {name=l48 lab=VDD}
-C {lab_pin.sym} -180 220 0 1 {name=l49 lab=S6}
+C {lab_pin.sym} -180 220 0 1 {name=l49 lab=S6R}
 C {lab_pin.sym} -180 280 0 1 {name=l50 lab=VINT}
 T {second stage. L of 1 puts M6 at the current density of M3, so X rests at the level of D1.} -140 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 250 0 0 {name=M8 L=1 W=16 nf=4 mult=1 ad=2.32 pd=9.16 as=3.48 ps=13.74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -125,10 +125,10 @@ C {lab_pin.sym} 620 250 0 1 {name=l52 lab=VSS}
 C {lab_pin.sym} 620 220 0 1 {name=l53 lab=VINT}
 C {lab_pin.sym} 620 280 0 1 {name=l54 lab=S8}
 T {VINT sink, four VBN_GM units. Keep it at this size on the bias line, because a weaker sink lets X drag VINT up through CINT in acquire.} 660 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=CINT W=60 L=60 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 450 0 0 {name=CINT W=53 L=53 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 420 0 1 {name=l55 lab=X}
 C {lab_pin.sym} 1000 480 0 1 {name=l56 lab=CZ}
-T {Miller capacitor, 7.2 pF} 1060 440 0 0 0.2 0.2 {}
+T {Miller capacitor, 5.6 pF, for a unity gain of 290 to 600 kHz} 1060 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 450 0 0 {name=RZ W=1 L=36 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1400 420 0 1 {name=l57 lab=CZ}
 C {lab_pin.sym} 1400 480 0 1 {name=l58 lab=VINT}
@@ -175,16 +175,16 @@ C {lab_pin.sym} 600 520 0 1 {name=l99 lab=SF2}
 C {lab_pin.sym} 600 580 0 1 {name=l100 lab=OTATF}
 C {lab_pin.sym} 580 550 0 0 {name=l101 lab=VSS}
 T {matches RF1} 660 540 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 700 0 0 {name=M3F L=1 W=48 nf=1 mult=1 ad=13.92 pd=96.58 as=13.92 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 700 0 0 {name=M3F L=2 W=96 nf=1 mult=1 ad=27.84 pd=192.58 as=27.84 ps=192.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 700 0 0 {name=l102 lab=D1F}
-C {lab_pin.sym} 1020 700 0 1 {name=l103 lab=VDD}
-C {lab_pin.sym} 1020 670 0 1 {name=l104 lab=VDD}
+C {lab_pin.sym} 1020 700 0 1 {name=l103 lab=S3F}
+C {lab_pin.sym} 1020 670 0 1 {name=l104 lab=S3F}
 C {lab_pin.sym} 1020 730 0 1 {name=l105 lab=D1F}
-T {acquire loads. Short loads keep D1F near X, so M1F stays saturated at ss_cold.} 1060 690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 700 0 0 {name=M4F L=1 W=48 nf=1 mult=1 ad=13.92 pd=96.58 as=13.92 ps=96.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {acquire loads. Their source resistors cut the gm that turns load mismatch into handover offset.} 1060 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 700 0 0 {name=M4F L=2 W=96 nf=1 mult=1 ad=27.84 pd=192.58 as=27.84 ps=192.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1380 700 0 0 {name=l106 lab=D1F}
-C {lab_pin.sym} 1420 700 0 1 {name=l107 lab=VDD}
-C {lab_pin.sym} 1420 670 0 1 {name=l108 lab=VDD}
+C {lab_pin.sym} 1420 700 0 1 {name=l107 lab=S4F}
+C {lab_pin.sym} 1420 670 0 1 {name=l108 lab=S4F}
 C {lab_pin.sym} 1420 730 0 1 {name=l109 lab=XF}
 T {matches M3F} 1460 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3000 -450 0 0 {name=MXF L=0.35 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -376,11 +376,11 @@ C {lab_pin.sym} -180 1600 0 1 {name=l208 lab=VDD}
 C {lab_pin.sym} -180 1570 0 1 {name=l209 lab=SR}
 C {lab_pin.sym} -180 1630 0 1 {name=l210 lab=VREF}
 T {reference converter, matches MCV} -140 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1600 0 0 {name=RREF W=1 L=56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1600 0 0 {name=RREF W=1 L=50.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1570 0 1 {name=l211 lab=VREF}
 C {lab_pin.sym} 600 1630 0 1 {name=l212 lab=VSS}
 C {lab_pin.sym} 580 1600 0 0 {name=l213 lab=VSS}
-T {17.6 kOhm, matches RCTL} 660 1590 0 0 0.2 0.2 {}
+T {16 kOhm, matches RCTL} 660 1590 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1000 1600 0 0 {name=RSR W=1 L=32 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1000 1570 0 1 {name=lRSR_p lab=VDD}
 C {lab_pin.sym} 1000 1630 0 1 {name=lRSR_m lab=SR}
@@ -406,11 +406,11 @@ C {lab_pin.sym} 220 1900 0 1 {name=lMCV_b lab=VDD}
 C {lab_pin.sym} 220 1870 0 1 {name=lMCV_s lab=SC}
 C {lab_pin.sym} 220 1930 0 1 {name=lMCV_d lab=VCTL}
 T {converter, weak inversion} 260 1890 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1900 0 0 {name=RCTL W=1 L=56 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1900 0 0 {name=RCTL W=1 L=50.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1870 0 1 {name=lRCTL_p lab=VCTL}
 C {lab_pin.sym} 600 1930 0 1 {name=lRCTL_m lab=VSS}
 C {lab_pin.sym} 580 1900 0 0 {name=lRCTL_b lab=VSS}
-T {17.6 kOhm, matches RREF. Both steering gates see the same impedance to VSS, so supply ripple stays common mode.} 660 1890 0 0 0.2 0.2 {}
+T {16 kOhm, matches RREF. Both steering gates see the same impedance to VSS, so supply ripple stays common mode.} 660 1890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 1900 0 0 {name=CFC W=32 L=32 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1000 1870 0 1 {name=lCFC_p lab=VCTL}
 C {lab_pin.sym} 1000 1930 0 1 {name=lCFC_m lab=VSS}
@@ -517,3 +517,62 @@ C {lab_pin.sym} 1820 2300 0 1 {name=lMXR_b lab=VDD}
 C {lab_pin.sym} 1820 2270 0 1 {name=lMXR_s lab=D1}
 C {lab_pin.sym} 1820 2330 0 1 {name=lMXR_d lab=X}
 T {holds X at the level of D1 in reset, so M6 starts at the current of M8 and does not kick VINT at release} 1860 2290 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4000 -50 0 0 {name=RS1 W=1 L=124 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4000 -80 0 1 {name=lRS1_p lab=S1}
+C {lab_pin.sym} 4000 -20 0 1 {name=lRS1_m lab=OTAT}
+C {lab_pin.sym} 3980 -50 0 0 {name=lRS1_b lab=VSS}
+T {40 kOhm degeneration. Four times the current at the same Gm widens the linear range, so the data ripple leaves the loop its speed.} 4060 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 -50 0 0 {name=RS2 W=1 L=124 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400 -80 0 1 {name=lRS2_p lab=S2}
+C {lab_pin.sym} 4400 -20 0 1 {name=lRS2_m lab=OTAT}
+C {lab_pin.sym} 4380 -50 0 0 {name=lRS2_b lab=VSS}
+T {matches RS1} 4460 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4000 100 0 0 {name=RL3 W=1 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4000 70 0 1 {name=lRL3_p lab=VDD}
+C {lab_pin.sym} 4000 130 0 1 {name=lRL3_m lab=S3}
+C {lab_pin.sym} 3980 100 0 0 {name=lRL3_b lab=VSS}
+T {20 kOhm load degeneration} 4060 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 100 0 0 {name=RL4 W=1 L=62 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400 70 0 1 {name=lRL4_p lab=VDD}
+C {lab_pin.sym} 4400 130 0 1 {name=lRL4_m lab=S4}
+C {lab_pin.sym} 4380 100 0 0 {name=lRL4_b lab=VSS}
+T {matches RL3} 4460 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4000 250 0 0 {name=R6 W=2 L=7.75 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4000 220 0 1 {name=lR6_p lab=S6}
+C {lab_pin.sym} 4000 280 0 1 {name=lR6_m lab=S6R}
+C {lab_pin.sym} 3980 250 0 0 {name=lR6_b lab=VSS}
+T {1.25 kOhm, the load drop at the current of M6} 4060 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4000 700 0 0 {name=RL3F W=1 L=15.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4000 670 0 1 {name=lRL3F_p lab=VDD}
+C {lab_pin.sym} 4000 730 0 1 {name=lRL3F_m lab=S3F}
+C {lab_pin.sym} 3980 700 0 0 {name=lRL3F_b lab=VSS}
+T {5 kOhm load degeneration} 4060 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 4400 700 0 0 {name=RL4F W=1 L=15.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 4400 670 0 1 {name=lRL4F_p lab=VDD}
+C {lab_pin.sym} 4400 730 0 1 {name=lRL4F_m lab=S4F}
+C {lab_pin.sym} 4380 700 0 0 {name=lRL4F_b lab=VSS}
+T {matches RL3F} 4460 690 0 0 0.2 0.2 {}
+T {Timer clear} 4000 1000 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 1100 0 0 {name=MEN1 L=0.5 W=0.84 nf=1 mult=1 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 1100 0 0 {name=lMEN1_g lab=EN}
+C {lab_pin.sym} 4020 1100 0 1 {name=lMEN1_b lab=VDD}
+C {lab_pin.sym} 4020 1070 0 1 {name=lMEN1_d lab=VDD}
+C {lab_pin.sym} 4020 1130 0 1 {name=lMEN1_s lab=ENB}
+T {EN inverter} 4060 1090 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1250 0 0 {name=MEN2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 1250 0 0 {name=lMEN2_g lab=EN}
+C {lab_pin.sym} 4020 1250 0 1 {name=lMEN2_b lab=VSS}
+C {lab_pin.sym} 4020 1220 0 1 {name=lMEN2_d lab=ENB}
+C {lab_pin.sym} 4020 1280 0 1 {name=lMEN2_s lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1400 0 0 {name=MCD L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 1400 0 0 {name=lMCD_g lab=ENB}
+C {lab_pin.sym} 4020 1400 0 1 {name=lMCD_b lab=VSS}
+C {lab_pin.sym} 4020 1370 0 1 {name=lMCD_d lab=RDLY}
+C {lab_pin.sym} 4020 1430 0 1 {name=lMCD_s lab=VSS}
+T {clears the reset delay while EN is low, so a short power-down still waits for READY} 4060 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 1550 0 0 {name=MCT L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3980 1550 0 0 {name=lMCT_g lab=RST}
+C {lab_pin.sym} 4020 1550 0 1 {name=lMCT_b lab=VSS}
+C {lab_pin.sym} 4020 1520 0 1 {name=lMCT_d lab=DLY}
+C {lab_pin.sym} 4020 1580 0 1 {name=lMCT_s lab=VSS}
+T {clears the acquire timer in reset, so every enable runs a whole acquire} 4060 1540 0 0 0.2 0.2 {}

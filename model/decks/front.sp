@@ -3,6 +3,7 @@ ILLUX model fit, input core and DC-balance loop
 .include @NETLIST@
 .include @ROOT@/benches/lib/photodiode.spice
 .include @ROOT@/benches/lib/fixture.spice
+.include @ROOT@/spice/illux.spice
 
 * supply, bias and the bench around the pads
 vdd vdd 0 {vdd}
@@ -34,8 +35,10 @@ cbreakn sensen driven 1
 vsensep drivep 0 dc 0 ac 0
 vsensen driven 0 dc 0 ac 0
 xloop vdd 0 en ready sensep sensen steerp steern vbp_ib vbn_gm vbp_gm vctl dc_loop
-vsteerp steerp pd 0
-vsteern steern pdd 0
+vsteerp steerp joinp 0
+vsteern steern joinn 0
+xjoinp pd joinp 0 steering_join
+xjoinn pdd joinn 0 steering_join
 
 * Hold the acquire timer's capacitor at zero for the fast-mode run only
 rfast xloop.dly 0 1e15
