@@ -3,7 +3,8 @@ Block interfaces
 
 Every leaf is an xschem schematic in ``sch/``, netlisted into ``build/sch/`` by ``make netlists``. The
 channel above the leaves is ``spice/illux.spice``: ``illux_channel`` joins the leaves, ``illux_analog`` joins
-its feedback ends and steering drains to the pads, and ``illux`` adds the test controller. Port order is the subcircuit's order.
+its feedback ends to the pads and its steering drains through ``steering_join``, an estimated metal-4 wire, and
+``illux`` adds the test controller. Port order is the subcircuit's order.
 
 Bias lines
 ----------
@@ -51,7 +52,7 @@ PD, PDD                   Signal and dummy inputs. Photocurrent flows into PD. I
 FA, FB                    Input ends of the two feedback resistors. The channel joins them to PD and PDD,
                           and the tia_loop bench opens the loop there
 LA, LB                    Steering drains of the DC-balance loop at the channel level, joined to PD and PDD
-                          the same way, where the dc_loop bench opens that loop
+                          through equal estimated wires; the dc_loop bench opens that loop at the pad ends
 DA, DB                    Drains of the two TIA common-source devices, 1.0 to 1.3 V, into the buffer
 OUTP, OUTN                Differential output, near VDD - 0.2 V. Current into PD makes OUTP - OUTN positive
 VCTL                      The DC-balance loop's control voltage, read out by the test mux in LOOP mode

@@ -1008,8 +1008,9 @@ Late offset over mismatch
    Acquire degeneration of 29 kOhm        one sample unsettled  11.19 mV
    =====================================  ====================  ====================
 
-   The nominal wake-up at 60 uA p-p with 29 kOhm read 2.37 us at ss_cold. The row stands in
-   ``signoff/pending`` until the slow loop's large-signal settling is repaired.
+   The nominal wake-up at 60 uA p-p with 29 kOhm read 2.37 us at ss_cold. The cause given here, a slewing
+   slow pair, does not fit the records. The section "Late offset at 60 uA p-p" below restates it and gives
+   the repair that met the row.
 
 Degenerated slow pair, not kept
    With the other blocks as they now stand, the kept loop reads -7.40 mV at ss_hot but gives no figure for
@@ -1125,6 +1126,101 @@ The repaired loop broke two of the model's fits
    0.29 dB (model bench at each corner, extracted core).
 
 
+Late offset at 60 uA p-p
+------------------------
+
+The records below come from the loop as it stood after the steering rework (commit 6059a04), on the wake bench
+at ss_cold with 60 uA p-p, extracted core and every other block from its schematic. The nominal sample and
+samples 2 and 3, the two that were still creeping toward zero, were rerun in ngspice from the run folders'
+own decks with the loop's inner nodes saved. Offsets are averages over one pattern period.
+
+Acquire hands over unsettled
+   READY rises 0.18 us after EN, the reset lets go at 0.47 us and acquire runs until 1.50 us. The window
+   that ends with acquire reads +62 mV on the nominal sample and +75 and +83 mV on samples 2 and 3. With
+   steady light (the same deck at 0 uA p-p) the output falls from 106 to 11.5 mV between 0.9 and 1.3 us
+   after EN, a time constant of 0.18 us, so the acquire loop's unity gain is near 0.9 MHz at ss_cold rather
+   than the 3 MHz the earlier notes assumed. At 60 uA p-p its time constant is about 0.4 us.
+
+The slow loop's decay
+   After the handover, samples 2 and 3 decayed with about 0.8 us (sample 2: 30.5, 16.5, 8.7, 4.7 and
+   2.4 mV at 1.7, 2.2, 2.7, 3.2 and 3.7 us after EN), against 0.37 us with steady light. The slow pair's
+   inputs carried 27.8 mV rms of ripple, with peaks of +68 and -68 mV (nominal sample, 3.5 to 4.4 us).
+   Averaging the weak-inversion pair's tanh slope over that ripple costs 14 to 18 % of its Gm for a linear
+   range of 57 to 66 mV, which is far from the factor of 2.2 seen, and no node of the integrator slews. The
+   cause the earlier note gave, a slewing OTA, therefore does not fit the records. The same sample with the
+   degenerated pair below decays with 0.45 us (10.1, 3.3, 1.1 and 0.4 mV at 1.7 to 3.2 us after EN), so
+   the slowing belongs to the undegenerated pair, whose 0.6 uA a side the pattern's long runs drive to the
+   ends of its range. These records do not separate the pair from its mirror any further.
+
+The handover's systematic part
+   The acquire loop near 1 MHz follows the pattern's 1.575 MHz line, and VCTL swings about 60 mV p-p during
+   acquire at ss_hot. Acquire therefore ends on a sample of that wander, not on the pattern's average. The
+   pattern's phase at that instant is the same for every mismatch sample, so this part of the handover moves
+   the mean of the row, not its spread. With the degenerated pair at ss_hot (slow loads 96/8, nominal sample)
+   it pulls the output to -13 mV 1.9 us after EN, and -3.7 mV remain 2.9 us after EN. VCTL figures are from
+   the same record. A stronger acquire stage, a longer acquire and a tapered end of acquire were tried
+   against it (table below) and each made the row worse. Once the slow loop settles linearly, a shorter
+   acquire does better: it hands the wander over earlier, and the slow loop has that much longer to remove
+   it before 3 us.
+
+Repair
+   The slow pair carries 40 kOhm in each source on a 5 uA tail, four times the current at the same Gm, which
+   widens its linear range about four times. Degeneration raises the ratio of current to Gm, so each load's
+   mismatch reaches the input about four times larger: the slow loads are now 72/6 with 20 kOhm in each
+   source, and M6 has 1.25 kOhm in its source so that X still rests at the level of D1. The acquire loads are
+   96/2 with 5 kOhm in each source. CINT went from 7.2 to 5.6 pF, and RREF and RCTL from 17.6 to 16 kOhm,
+   which re-centres the steering window once the replica sinks below run in saturation. Acquire now lasts
+   about 0.8 us (RT from 800 to 640 um), against 1 us before.
+
+   The table gives wake_offset_60 from the wake bench with 60 uA p-p at ss_cold and ss_hot, five mismatch
+   samples and 3 sigma about the mean as the row takes it. The wake_dc column is the wake_offset row from
+   20 samples at ff_hot, and PM is the dc_loop bench's phase margin at ff_cold with 30 uA. Each row builds on
+   the second row unless it says otherwise. The rows down to the tapered
+   end ran before the cascode sinks and steering joins of the next section were merged, the last five with
+   them.
+
+   ==================================================================  ==========  ==========  ==========  ========
+   Loop                                                                ss_cold     ss_hot      wake_dc     PM
+   ==================================================================  ==========  ==========  ==========  ========
+   Before this repair                                                  13.59 mV    not rerun   not rerun   69.7 deg
+   Degenerated pair, loads 48/4, acquire loads 96/2, timers cleared    -5.12 mV    -8.68 mV    -7.12 mV    75.0 deg
+   Acquire on four tail units with 17 kOhm                             not run     -9.80 mV    not run     not run
+   Acquire of 1.2 us                                                   not run     10.97 mV    not run     not run
+   Slow loads 96/8                                                     -6.68 mV    -8.93 mV    -5.18 mV    68.5 deg
+   CINT 6 pF                                                           not run     -8.07 mV    not run     71.0 deg
+   Slow loads 96/8 and CINT 6 pF                                       not run     -7.52 mV    not run     63.8 deg
+   CINT 6 pF, tapered end of acquire (0.1 us gate, 0.3 us X hold)      -16.32 mV   -20.16 mV   not run     not run
+   Slow loads 72/6, CINT 6 pF, acquire loads 10 kOhm                   -6.57 mV    -7.73 mV    not run     not run
+   Slow loads 72/6, CINT 6 pF                                          -6.71 mV    -7.71 mV    -6.35 mV    67.5 deg
+   Slow loads 72/6, CINT 5.6 pF, RREF and RCTL 16 kOhm                 -6.74 mV    -7.62 mV    -6.35 mV    67.7 deg
+   The row above with an acquire of 0.6 us                             4.10 mV     -2.74 mV    not run     not run
+   The row above with an acquire of 0.8 us (kept)                      3.57 mV     -2.08 mV    -6.23 mV     67.7 deg
+   ==================================================================  ==========  ==========  ==========  ========
+
+   With the 1 us acquire the nominal wake-up at 60 uA p-p read 2.34 us at ss_hot, because the dip after
+   the handover stayed outside 10 mV until then, and with 0.8 us it reads 1.51 us there and 1.73 us at
+   ss_cold. The taper widened the spread, as it did on the earlier loop, because the acquire stage's mirror
+   runs far from balance while its tail fades.
+
+   The handover's error depends on where in the pattern acquire ends, so the nominal sample at ss_hot was
+   also run with EN rising at 0.3, 0.4 and 0.5 us instead of 0.2 us (the run folder's deck with the enable
+   and the record moved, 4.4 us after EN in each). With the 1 us acquire the late offsets read -2.44,
+   -4.47, +3.17 and +0.51 mV and the wake-up 2.34, 2.65, 2.58 and 2.14 us. With 0.8 us they read -0.33,
+   -1.04, -0.33 and -0.58 mV and 1.51, 1.45, 1.32 and 1.71 us, so the shorter acquire is better at every
+   phase tried, not only at the bench's own.
+
+Re-wake after a short power-down
+   The acquire timer (RT, CT) and the reset delay (RDL, CDL) discharged only through their own resistors
+   while EN was low, so a short power-down left them charged. MCT now clears the timer capacitor whenever RST
+   is high, and MCD, driven by an inverter on EN, clears the reset delay while EN is low. The rewake bench
+   starts from the lit operating point with EN high and PRBS7 of 60 uA p-p on PD, takes EN low for 0.3 us,
+   and measures the late offset from the second rising edge as the wake bench does from the first. At
+   ss_cold (sample 1, deck rerun with the loop's nodes saved) READY rose 0.18 us after that edge, the reset
+   let go at 0.48 us and acquire ran until 1.32 us, the same sequence as after a long power-down, and with
+   0.2 us of power-down the three times were 0.19, 0.48 and 1.32 us. The row rewake_offset read -3.30 mV at
+   3 sigma of five samples, whose late offsets ran from -1.93 to +0.17 mV. The loop before this repair was
+   not run on this bench.
+
 CI time
 -------
 
@@ -1151,8 +1247,7 @@ Buffer fault on the test path
    added for that run). With the fault the row was run in a scratch copy of the tree, patched and built with
    ``make netlists layout``:
 
-   =======  ==========  ===
-
+   =======  ==========  ==========
    Corner   Design      Fault
    =======  ==========  ==========
    tt       -0.180 dB   -5.179 dB

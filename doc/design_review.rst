@@ -281,3 +281,97 @@ was eased.
        keeps the supply rejection. A received-power replica can copy one unit in the same model bin
      - rows op_steer_pair, op_steer_tail, transimpedance_lit, dc_loop_stability, supply_rejection,
        input_noise
+
+Review of the repaired channel
+------------------------------
+
+The channel after the repairs above, with one row pending, was read and simulated again by readers on the
+DC-balance loop, the ESD and its zap bench, the drawn core and its extraction, and the model, measurements
+and documents. G5 to G7 and G10 to G12 are repaired. G1 to G4, G8 and G9 are not repaired yet and stand in
+``signoff/pending`` under keys of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The zap's worst instant comes 0.4 to 0.9 ns into a +500 V zap on PD, before the RC-triggered clamp
+       conducts, and the bench takes JS-001's slowest edge (8.6 ns rise). The review read 4.22 V on M1A and
+       4.41 V on TEST's MVB at a 2 ns rise and ss_cold.
+     - breaks the 500 V target at a legal edge
+     - not made yet: on-die decoupling beside the clamp or a faster trigger, and the fast edge as a case of
+       both hbm rows
+     - ``signoff/pending``, hbm_fast_edge
+   * - G2
+     - TEST borrows PD's 3.3 Ohm path, although its diodes hold at most 6 to 8.6 Ohm of contacts. With
+       7 Ohm the review read 4.43 V.
+     - signs the tester's pad off on a path it cannot have
+     - not made yet: TEST's pair sized like PD's, with its own path resistance
+     - ``signoff/pending``, hbm_path
+   * - G3
+     - The path leaves out the silicon (1.11 Ohm a diode) and the bus to the clamp, and is typed in rather
+       than computed from the drawn cuts.
+     - optimistic by about a third of the margin
+     - not made yet: silicon and a 1 Ohm bus budget in the bench, the path computed by the build
+     - ``signoff/pending``, hbm_path
+   * - G4
+     - The TIA straps and vias are sized for 0.46 mA a half, while the op bench reads up to 0.90 mA at ff_hot
+       with 30 uA.
+     - erodes lifetime at 85 C
+     - not made yet: every strap and via array sized from the op bench's worst current
+     - ``signoff/pending``, strap_current
+   * - G5
+     - wake_offset_60 read 13.6 mV at ss_cold with a cause, a slewing slow OTA, that the records do not show,
+       while a degenerated slow pair that met the row had been set aside.
+     - a binding row left open
+     - the degenerated slow pair with large degenerated loads, a smaller CINT and re-centred steering gates;
+       the cause restated from the records in the design notes
+     - row wake_offset_60; rows wake_offset, wake_time_60, dc_loop_stability
+   * - G6
+     - Nothing cleared the acquire timer or the reset delay while EN was low, so a short power-down released
+       the reset before READY and ran no acquire.
+     - the wake sequence does not run between bursts
+     - MCT clears the timer capacitor in reset and MCD clears the reset delay while EN is low
+     - row rewake_offset (rewake bench)
+   * - G7
+     - MBC's gate sat on VBN_GM, so the replica sinks MBS1 and MBS2 ran 24 mV short of saturation at ss_hot.
+     - half-defeats the supply repair
+     - MBC on its own gate line, VBCG, from a VBP_GM unit into a diode
+     - row op_loop_sinks (MBS1, MBS2, M8, MTS); rows supply_rejection, supply_rejection_mismatch
+   * - G8
+     - The datasheet's PRBS15 table, IBIAS compliance and LOOP-mode readings come from earlier designs, and
+       its source column named the core's extraction for every block.
+     - misleads the integrator and the tester
+     - partly made: the README's results and the datasheet's characteristics now come from the last whole
+       run; the PRBS15 table, the IBIAS compliance and the LOOP-mode readings are not regenerated yet
+     - ``signoff/pending``, datasheet_figures
+   * - G9
+     - The model's band row compares only the difference of its outputs, and its TEST output is compared
+       with nothing.
+     - a broken model passes
+     - not made yet: OUTP and OUTN each over the band, and GAIN-mode TEST at 10 MHz against the testpath
+       bench
+     - ``signoff/pending``, model_outputs
+   * - G10
+     - A one-sided swing check, a swing taken against the largest window and a removed drift check each
+       passed every test of the wake measure.
+     - a broken measure passes
+     - records that overshoot and undershoot by 1.5 dB, peak early, and drift 0.5 dB or 2.5 mV at the end
+     - ``tests/test_wake_time.py``
+   * - G11
+     - .ci/run took 47 min 50 s on eight cores; the buffer fault reran testpath, whose runs take 4 to
+       6.5 minutes.
+     - leaves no room for the second channel
+     - the buffer fault aimed at the new output_balance row on the ac bench; testpath, wake_dc and the
+       hbm cases shortened to what their figures need; KLU on the long transients
+     - the CI time table in the design notes
+   * - G12
+     - The steering drains LA and LB were joined to PD and PDD by port, with no wire.
+     - erodes symmetry once drawn
+     - an estimated metal-4 wire on each side, equal, in ``spice/illux.spice``
+     - row pad_symmetry

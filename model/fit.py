@@ -142,12 +142,13 @@ def fit_blocks(settings):
         "TIA half B", frequencies, db / LIGHT_AMPS_PER_VOLT, 1e6, 600e6)
     params["steer_range"] = steer_a + steer_b
 
-    # Integrator gain: steering current over sense voltage, times s. The slow band ends where one pole
-    # still follows it, because the acquire stage peaks near 5 MHz.
+    # Integrator gain: steering current over sense voltage, times s. The slow band ends at 1 MHz, about
+    # twice the loop's highest unity gain, because the slow OTA's mirror, on degenerated 72/6 loads, adds
+    # a second pole near 1 MHz that one pole cannot follow beyond that.
     frequencies, (steer, vctl) = read_complex_table(os.path.join(directory, "loop_slow.txt"), 2)
     integrated = steer * 2j * math.pi * frequencies
     params["loop_slow_gain"], params["loop_slow_sense"] = fit_first_order(
-        "loop integrator, slow", frequencies, integrated, 30e3, 1.5e6)
+        "loop integrator, slow", frequencies, integrated, 30e3, 1e6)
     selected = band(frequencies, 30e3, 300e3)
     params["vctl_per_amp"] = float(numpy.median((vctl[selected] / steer[selected]).real))
 

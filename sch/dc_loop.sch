@@ -244,11 +244,11 @@ C {lab_pin.sym} 2580 600 0 0 {name=l146 lab=RST}
 C {lab_pin.sym} 2620 600 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 2620 570 0 1 {name=l148 lab=RUN}
 C {lab_pin.sym} 2620 630 0 1 {name=l149 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1800 800 0 0 {name=RT W=0.35 L=800 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1800 800 0 0 {name=RT W=0.35 L=640 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 770 0 1 {name=l150 lab=RUN}
 C {lab_pin.sym} 1800 830 0 1 {name=l151 lab=DLY}
 C {lab_pin.sym} 1780 800 0 0 {name=l152 lab=VSS}
-T {acquire time, about 1 us} 1860 790 0 0 0.2 0.2 {}
+T {acquire time, about 0.8 us. A shorter acquire hands the pattern wander to the slow loop sooner, which leaves it more time.} 1860 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 800 0 0 {name=CT W=31 L=31 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2200 770 0 1 {name=l153 lab=DLY}
 C {lab_pin.sym} 2200 830 0 1 {name=l154 lab=VSS}
