@@ -1209,6 +1209,17 @@ Repair
    -1.04, -0.33 and -0.58 mV and 1.51, 1.45, 1.32 and 1.71 us, so the shorter acquire is better at every
    phase tried, not only at the bench's own.
 
+Loop at the crossings
+   The wake bench with 60 uA p-p, the op bench and the dc_loop bench were run once at each crossing of
+   ``signoff/crossed/illux_crossed.toml`` (``signoff sim``, nominal sample, not the whole ``make crossed``).
+   The wake-up at 60 uA p-p reads at most 2.15 us (ff_high_rc_hot), against 2.53 us at sf_162_cold before,
+   and 1.92 us at sf_162_cold. The loop's phase margin is at least 67.0 deg (fs_198_hot, 30 uA). The
+   steering tail keeps 18.7 mV at sf_162_hot with 30 uA, where the saturated replica sinks with 17.6 kOhm
+   gates had read -13 mV. The steering pair still leaves saturation dark at the fs crossings, -3.97 mV at
+   fs_162_cold, -51.3 mV at fs_162_hot and -56.2 mV at fs_198_hot (against -79 to 0 mV before), because its
+   gate level follows the constant-gm current rather than the lvt PMOS threshold. No row of the sign-off
+   runs at these crossings.
+
 Re-wake after a short power-down
    The acquire timer (RT, CT) and the reset delay (RDL, CDL) discharged only through their own resistors
    while EN was low, so a short power-down left them charged. MCT now clears the timer capacitor whenever RST
