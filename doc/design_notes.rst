@@ -1419,6 +1419,54 @@ Run times
    0.41 of its former CPU, the hbm rows a tenth, and the buffer fault five ac runs in place of five testpath
    runs.
 
+Solver and step of the long transients
+   The wake, rewake, wake_dc and pattern decks now run on KLU (``.options klu``), which gave the same
+   figures as the default solver within 0.004 mV and 0.003 % and took 65.6 s against 74.9 s for one wake
+   run and 57 s against 62 s for one pattern run (ss_cold, 60 uA p-p). The wake_dc deck's step bound went
+   from 2 ns to 5 ns: its 20 samples at ff_hot read -7.1143 mV against -7.1188 mV at 2 ns (wake_dc bench,
+   the first repaired loop of "Late offset at 60 uA p-p"), and one run at ss_cold took 3.8 s against 6.8 s.
+   A wake record at a 1 or 2 ns step bound took as long as at 0.4 ns, because the pattern's edges set the
+   step, so the wake deck keeps 0.4 ns. The modes and testpath decks run their controller through d_cosim
+   and keep the default solver.
+
+Whole run
+   ``.ci/run`` on a clean clone at commit 69b61ff, with an empty HOME and CI=true, took 9 min 24 s on eight
+   cores, and ``/usr/bin/time`` read 3,178 s of user and 97 s of system time for it, build and tests
+   included. In ``signoff run signoff/illux.toml`` the spec phase took 384 s and the faults phase 57 s. The
+   input core's configuration took 18 s over its checks. The table gives each bench's runs in the spec
+   phase and their summed run time, from each run's command file to the last file it wrote. Every run is one
+   ngspice or script thread, so this is close to its CPU time.
+
+   =========  ====  ========  ===========
+   Bench      Runs  Time (s)  Longest (s)
+   =========  ====  ========  ===========
+   wake       20    1,004     58
+   pattern    10    321       38
+   wake_dc    100   320       5
+   modes      5     269       58
+   rewake     5     263       55
+   model      5     227       50
+   testpath   5     178       40
+   supply     30    89        4
+   logic      1     68        68
+   hbm        6     63        12
+   powerdown  5     50        16
+   tia_loop   5     34        10
+   op         15    27        3
+   dc_loop    10    23        3
+   ac         5     21        6
+   startup    5     19        5
+   leakage    5     12        3
+   symmetry   5     12        3
+   noise      5     11        3
+   flow       1     1         1
+   Total      248   3,013
+   =========  ====  ========  ===========
+
+   In the 57 s of the faults phase each fault rebuilt its own copy and reran its row: five ac runs for the
+   buffer fault, five symmetry runs for the dummy pad's ESD pair, and one logic bench with its model fit for
+   the chopper.
+
 Cascode sinks and steering joins
 --------------------------------
 

@@ -38,60 +38,67 @@ The block ports and bias lines are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit f181c8f, "Write the off-zero
-wake record in its test, and say where the model's recorded test files come from"), which ran
-`signoff run signoff/illux.toml` (SIGNOFF OPEN, one project row on the pending list) and
-`signoff run signoff/input_core.toml` (SIGNOFF PASS). The input core is simulated from its extracted layout
-and every other block from its schematic. The model rows compare the real-number model with those
-transistors, and the controller rows come from Icarus and the OpenROAD flow. Figures are the worst over the
-five corners (tt, ss and ff at 1.62 and 1.98 V, -20 and 85 C) unless a corner is named.
+Every figure below comes from one run of `.ci/run` on a clean clone (commit 69b61ff, "Redraw the datasheet
+curves on the repaired loop, and note the loop's figures at the crossings"), which ran
+`signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`, both ending SIGNOFF PASS. The input
+core is simulated from its extracted layout and every other block from its schematic. The model rows compare
+the real-number model with those transistors, and the controller rows come from Icarus and the OpenROAD flow.
+Figures are the worst over the five corners (tt, ss and ff at 1.62 and 1.98 V, -20 and 85 C) unless a corner
+is named.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
 | Differential transimpedance at 10 MHz | at least 74 dBOhm | 78.0 dBOhm | ff_cold |
-| Bandwidth (-3 dB) | at least 150 MHz | 442 MHz | ss_hot |
-| Input noise current, 1 to 150 MHz | at most 120 nA | 83.3 nA | ff_hot |
-| Wake-up time from zero offset, 10 uA p-p on 30 uA | at most 3 us | 1.43 us | ss_cold |
-| Offset from 3.0 to 3.6 us, 3 sigma of 20 samples | within 10 mV | -4.8 mV | ff_hot |
+| Bandwidth (-3 dB) | at least 150 MHz | 434 MHz | ss_hot |
+| Input noise current, 1 to 150 MHz | at most 120 nA | 84.4 nA | ff_hot |
+| Wake-up time from zero offset, 10 uA p-p on 30 uA | at most 3 us | 1.12 us | ss_cold |
+| Offset from 3.0 to 3.6 us, 3 sigma of 20 samples | within 10 mV | -6.2 mV | ff_hot |
 | Power-down current, routed controller included | at most 5 uA | 0.35 uA | ff_hot |
-| Active supply current | at most 3.2 mA | 1.88 mA | tt, 60 uA p-p |
-| Test path against the optical path, after K | within 1 dB | -0.43 dB | ss_cold |
+| Active supply current | at most 3.2 mA | 1.91 mA | tt, 60 uA p-p |
+| Test path against the optical path, after K | within 1 dB | -0.42 dB | ss_cold |
 | Off-switch leakage at 85 C (stretch) | at most 200 pA | 11.3 pA | ff, 85 C |
-| Input admittance mismatch of the channel, 100 MHz to 1 GHz | at most 1 % | 0.09 % | ff_hot |
+| Input admittance mismatch of the channel, 100 MHz to 1 GHz | at most 1 % | 0.08 % | ff_hot |
 | Input admittance mismatch of the drawn core alone | at most 1 % | 0.09 % | tt |
 | Test switches closed outside test mode | 0 | 0 | every corner |
-| Break-before-make gap | at least 1 ns | 50.3 ns | ff_hot |
-| Eye opening at tt, 10 and 60 uA p-p | at least 50 % | 168 % | 60 uA p-p |
-| Eye opening at every corner | at least 50 % | 141 % | ff_cold, 60 uA p-p |
-| TIA phase margin | at least 45 deg | 67.1 deg | ss_cold |
-| DC-loop phase margin, dark and at 30 uA | at least 60 deg | 69.7 deg | ff_cold, 30 uA |
+| Break-before-make gap | at least 1 ns | 50.2 ns | ff_hot |
+| Eye opening at tt, 10 and 60 uA p-p | at least 50 % | 169 % | 60 uA p-p |
+| Eye opening at every corner | at least 50 % | 142 % | ff_cold, 60 uA p-p |
+| TIA phase margin | at least 45 deg | 67.6 deg | ss_cold |
+| DC-loop phase margin, dark and at 30 uA | at least 60 deg | 67.5 deg | ff_hot, 30 uA |
 | Bias start-up | at most 1 us | 0.48 us | ss_cold |
-| Model against transistors, transimpedance at 10 MHz | within 0.5 dB | 0.144 dB | ss_cold |
+| Model against transistors, transimpedance at 10 MHz | within 0.5 dB | 0.154 dB | ss_cold |
 | Controller bench and reset test failures | 0 | 0 | Icarus |
 | Controller routing and antenna violations | 0 | 0 | OpenROAD |
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 17.46 and 0.121 ns | OpenROAD |
-| Wake-up time from zero offset, 60 uA p-p (project row) | at most 3 us | 1.78 us | ss_cold |
-| Late offset at 60 uA p-p, 3 sigma of 5 samples (project row, unmet) | within 10 mV | 13.6 mV | ss_cold |
+| Wake-up time from zero offset, 60 uA p-p (project row) | at most 3 us | 1.73 us | ss_cold |
+| Late offset at 60 uA p-p, 3 sigma of 5 samples (project row) | within 10 mV | 3.6 mV | ss_cold |
+| Late offset after 0.3 us of power-down, 3 sigma of 5 samples (project row) | within 10 mV | -3.7 mV | ss_cold |
 | Transimpedance with 30 uA of light less dark (project row) | within 0.2 dB | 0.17 dB | ff_hot |
-| Supply rejection, dark and at 30 uA (project row) | at most 10 uA/V | 5.3 uA/V | ff_cold, dark |
-| Supply rejection, 3 sigma of 20 samples at tt (project row) | at most 10 uA/V | 5.0 uA/V | tt |
-| PD above VDD in lit power-down (project row) | at most 100 mV | 53 mV | ss_hot |
+| OUTP against OUTN at 10 MHz (project row) | -0.38 to +0.02 dB | -0.27 dB | ss_cold |
+| Supply rejection, dark and at 30 uA (project row) | at most 10 uA/V | 4.5 uA/V | ff_cold, dark |
+| Supply rejection, 3 sigma of 20 samples at tt (project row) | at most 10 uA/V | 4.0 uA/V | tt |
+| PD above VDD in lit power-down (project row) | at most 100 mV | 54 mV | ss_hot |
 | IBIAS pin against VDD in power-down (project row) | at most 0 mV | -136 mV | ss_hot |
-| Operating-point margins, headers, bleeds, sinks, buffer tails (project rows) | at least 0 mV | 74.7, 89.2, 102, 91.2 mV | ff_hot, ss_cold, ff_hot, ss_cold |
-| Steering pair and tail margins, dark and at 30 uA (project rows) | at least 0 mV | 78.0 and 78.1 mV | ff_hot dark, ss_hot 30 uA |
-| Model against transistors, 100 kHz to 300 MHz (project row) | within 1 dB | 0.29 dB | ff_cold |
-| Peak gate-oxide voltage, 500 V HBM on PD, PDD and TEST (project row) | at most 4 V | 3.47, 3.48, 3.57 V | ss_cold, +500 V to VSS |
+| Operating-point margins, headers, bleeds, sinks, buffer tails (project rows) | at least 0 mV | 74.7, 89.2, 102, 91.1 mV | ff_hot, ss_cold, ff_hot, ss_cold |
+| Steering pair and tail margins, dark and at 30 uA (project rows) | at least 0 mV | 91.3 and 62.2 mV | ff_hot dark, ss_hot 30 uA |
+| Loop sinks MBS1, MBS2, M8 and MTS (project row) | at least 0 mV | 123 mV | ss_hot |
+| Model against transistors, 100 kHz to 300 MHz (project row) | within 1 dB | 0.46 dB | ff_cold |
+| Peak gate-oxide voltage, 500 V HBM on PD, PDD and TEST (project row) | at most 4 V | 3.42, 3.41, 3.57 V | ss_cold, +500 V to VSS |
 | Peak ESD diode current per um of perimeter (project row) | at most 10 mA/um | 6.74 mA/um | ss_cold, -500 V to VSS |
 
 The eye opening is measured against the ideal swing of 74 dBOhm, so a figure above 100 % shows gain beyond
-the specification's minimum. The drawn input core is clean in DRC (KLayout and Magic) and matches its
-schematic in LVS, with the kit's plain ESD diodes on both sides (see [doc/layout.rst](doc/layout.rst)). The
-one open row is the late offset at 60 uA p-p, which stands with its best figure and its reason in
-[signoff/pending](signoff/pending): at ss_cold two of its five mismatch samples still creep toward zero at
-the end of the record, and 3 sigma about their mean reads 13.6 mV, although every sample's own worst window
-stays within 6.5 mV. The four planted faults (the dummy pad's ESD pair left out, one buffer load at half its
-length, the input device comb drawn narrow on one side, and the chopper clocked on both edges of TCK) were
-each caught in that run. The run took 1,264 s on eight cores, within the 30 minutes that CI aims at.
+the specification's minimum. The zap rows run at ss_cold, with +500 V to VSS for the oxide and both
+polarities to VSS for the diodes, which bind them over all 60 cases (the design notes give every case). The
+drawn input core is clean in DRC (KLayout and Magic) and matches its schematic in LVS, with the kit's plain
+ESD diodes on both sides (see [doc/layout.rst](doc/layout.rst)). Every row is met. The parts not built yet
+(the fast zap edge and the path resistance computed from the drawn cuts, the straps sized for the op bench's
+current, the model's single-ended and test-path rows, the rest of the datasheet's regeneration, the
+received-power indicator and the second channel) stand in [signoff/pending](signoff/pending). The three
+planted circuit and logic faults (the dummy pad's ESD pair left out, one buffer load at half its length, and
+the chopper clocked on both edges of TCK) were caught in that run by pad_symmetry, output_balance and
+logic_bench, and the layout fault (the input device comb drawn narrow on one side) by core_symmetry. The run
+took 9 min 24 s on eight cores and 3,275 s of CPU (user and system time of the whole `.ci/run`, from
+`/usr/bin/time`), within the plan's 25 minutes and 10,000 s.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the figures at tt and at the worst
 corner, the ESD levels, the test mode and the production tester's procedure.

@@ -63,41 +63,43 @@ Cp 13 fF and a transit-time pole at 3.98 GHz, bonded by 1 nH to each pad.
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone at commit f181c8f, which ran
-`signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`. In that run the input core is
-simulated from its extracted layout (capacitance only) and every other block from its schematic, which the
-Source column calls extracted, unless it says otherwise. Typical is the tt corner (1.80 V, 27 C). Worst is the
-worst of the five corners: tt, ss at 1.62 V with high resistance and capacitance at -20 and 85 C, and ff at
-1.98 V with low resistance and capacitance at -20 and 85 C.
+Every figure in this section comes from one run of `.ci/run` on a clean clone at commit 69b61ff, which ran
+`signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`, both ending SIGNOFF PASS. In that
+run the input core is simulated from its extracted layout (capacitance only) and every other block from its
+schematic, which the Source column calls core extracted, unless it says otherwise. Typical is the tt corner
+(1.80 V, 27 C). Worst is the worst of the five corners: tt, ss at 1.62 V with high resistance and capacitance
+at -20 and 85 C, and ff at 1.98 V with low resistance and capacitance at -20 and 85 C.
 
 | Characteristic | Condition | Limit | Typical | Worst | Worst at | Source |
 |---|---|---|---|---|---|---|
-| Differential transimpedance | 10 MHz, photodiode and pads in place | at least 74 dBOhm | 79.5 dBOhm | 78.0 dBOhm | ff_cold | extracted |
-| Transimpedance shift under light | 30 uA of average light against dark, 10 MHz | within 0.2 dB | 0.14 dB | 0.17 dB | ff_hot | extracted |
-| Bandwidth (-3 dB) | photodiode, pads, 100 fF loads | at least 150 MHz | 533 MHz | 442 MHz | ss_hot | extracted |
-| Input noise current | 1 to 150 MHz, by .noise | at most 120 nA rms | 72.5 nA | 83.3 nA | ff_hot | extracted |
-| Wake-up time | PRBS7, 10 uA p-p on 30 uA, from zero offset | at most 3 us | 1.10 us | 1.43 us | ss_cold | extracted |
-| Wake-up time | PRBS7, 60 uA p-p on 30 uA, from zero offset | at most 3 us | 1.72 us | 1.78 us | ss_cold | extracted |
-| Late offset | PRBS7, 60 uA p-p, 3 us after enable on, 3 sigma of 5 samples | within 10 mV | | 13.6 mV (unmet) | ss_cold | extracted, ss_hot and ss_cold only |
-| Offset from 3.0 to 3.6 us | 30 uA steady, 3 sigma of 20 samples | within 10 mV | -3.9 to 4.2 mV | -4.8 mV | ff_hot | extracted |
-| Power-down current | EN low, dark and with 30 uA | at most 5 uA | 3.2 nA | 0.35 uA | ff_hot | extracted, controller as routed gates |
-| PD above VDD in power-down | 30 uA of light | at most 100 mV | 43 mV | 53 mV | ss_hot | extracted |
-| IBIAS pin against VDD in power-down | bench source of 20 uA | at most 0 mV | -441 mV | -136 mV | ss_hot | extracted |
-| Active supply current | PRBS7, 10 and 60 uA p-p on 30 uA | at most 3.2 mA at tt | 1.88 mA | | | extracted |
-| Test path after K | 10 MHz, 5 pF on TEST, dark photodiodes | within 1 dB | -0.01 dB | -0.43 dB | ss_cold | extracted |
-| Off-switch leakage into PD (stretch) | 85 C | at most 200 pA | 2.2 pA | 11.3 pA | ff, 85 C | extracted |
-| Input capacitance mismatch | PD against PDD, 100 MHz to 1 GHz | at most 1 % | 0.08 % | 0.09 % | ff_hot | extracted |
+| Differential transimpedance | 10 MHz, photodiode and pads in place | at least 74 dBOhm | 79.4 dBOhm | 78.0 dBOhm | ff_cold | core extracted |
+| Transimpedance shift under light | 30 uA of average light against dark, 10 MHz | within 0.2 dB | 0.14 dB | 0.17 dB | ff_hot | core extracted |
+| Output balance | OUTP against OUTN, 10 MHz, dark | -0.38 to +0.02 dB | -0.18 dB | -0.27 dB | ss_cold | core extracted |
+| Bandwidth (-3 dB) | photodiode, pads, 100 fF loads | at least 150 MHz | 526 MHz | 434 MHz | ss_hot | core extracted |
+| Input noise current | 1 to 150 MHz, by .noise | at most 120 nA rms | 73.1 nA | 84.4 nA | ff_hot | core extracted |
+| Wake-up time | PRBS7, 10 uA p-p on 30 uA, from zero offset | at most 3 us | 0.87 us | 1.12 us | ss_cold | core extracted |
+| Wake-up time | PRBS7, 60 uA p-p on 30 uA, from zero offset | at most 3 us | 1.37 us | 1.73 us | ss_cold | core extracted |
+| Late offset | PRBS7, 60 uA p-p, 3 us after enable on, 3 sigma of 5 samples | within 10 mV | | 3.6 mV | ss_cold | core extracted, ss_hot and ss_cold only |
+| Late offset after a short power-down | as above, after 0.3 us with EN low in a lit burst | within 10 mV | | -3.7 mV | ss_cold | core extracted, ss_cold only |
+| Offset from 3.0 to 3.6 us | 30 uA steady, 3 sigma of 20 samples | within 10 mV | -4.4 to 4.6 mV | -6.2 mV | ff_hot | core extracted |
+| Power-down current | EN low, dark and with 30 uA | at most 5 uA | 3.2 nA | 0.35 uA | ff_hot | core extracted, controller as routed gates |
+| PD above VDD in power-down | 30 uA of light | at most 100 mV | 43 mV | 54 mV | ss_hot | core extracted |
+| IBIAS pin against VDD in power-down | bench source of 20 uA | at most 0 mV | -441 mV | -136 mV | ss_hot | core extracted |
+| Active supply current | PRBS7, 10 and 60 uA p-p on 30 uA | at most 3.2 mA at tt | 1.91 mA | | | core extracted |
+| Test path after K | 10 MHz, 5 pF on TEST, dark photodiodes | within 1 dB | -0.01 dB | -0.42 dB | ss_cold | core extracted |
+| Off-switch leakage into PD (stretch) | 85 C | at most 200 pA | 2.2 pA | 11.3 pA | ff, 85 C | core extracted |
+| Input capacitance mismatch | PD against PDD, 100 MHz to 1 GHz | at most 1 % | 0.08 % | 0.08 % | ff_hot | core extracted |
 | Input admittance mismatch of the drawn core alone | 100 MHz to 1 GHz | at most 1 % | 0.09 % | 0.09 % | tt | extracted, tt, ss_cold and ff_hot only |
-| Test switches closed outside test mode | power-up, enable, tester traffic with TMODE low | 0 | 0 | 0 | | extracted |
-| Break-before-make gap | every mode change | at least 1 ns | 50.4 ns | 50.3 ns | ff_hot | extracted |
-| Eye opening | PRBS7 at 200 Mb/s, 10 and 60 uA p-p on 30 uA | at least 50 % | 168 % | 141 % | ff_cold, 60 uA p-p | extracted |
-| TIA phase margin | each half | at least 45 deg | 70.2 deg | 67.1 deg | ss_cold | extracted |
-| DC-balance loop phase margin | dark and at 30 uA | at least 60 deg | 72.7 deg | 69.7 deg | ff_cold, 30 uA | extracted |
+| Test switches closed outside test mode | power-up, enable, tester traffic with TMODE low | 0 | 0 | 0 | | core extracted |
+| Break-before-make gap | every mode change | at least 1 ns | 50.4 ns | 50.2 ns | ff_hot | core extracted |
+| Eye opening | PRBS7 at 200 Mb/s, 10 and 60 uA p-p on 30 uA | at least 50 % | 169 % | 142 % | ff_cold, 60 uA p-p | core extracted |
+| TIA phase margin | each half | at least 45 deg | 70.7 deg | 67.6 deg | ss_cold | core extracted |
+| DC-balance loop phase margin | dark and at 30 uA | at least 60 deg | 68.6 deg | 67.5 deg | ff_hot, 30 uA | core extracted |
 | Bias start-up | after EN and after a 100 us supply ramp | at most 1 us | 0.42 us | 0.48 us | ss_cold | schematic |
-| Supply rejection | 100 kHz to 100 MHz, dark and at 30 uA | at most 10 uA/V | 4.6 uA/V | 5.3 uA/V | ff_cold, dark | extracted |
-| Supply rejection, mismatch | dark, 3 sigma of 20 samples at tt | at most 10 uA/V | 5.0 uA/V | | | extracted |
-| Model against transistors | transimpedance at 10 MHz | within 0.5 dB | 0.089 dB | 0.144 dB | ss_cold | model and extracted |
-| Model against transistors over the band | 100 kHz to 300 MHz | within 1 dB | 0.26 dB | 0.29 dB | ff_cold | model and extracted |
+| Supply rejection | 100 kHz to 100 MHz, dark and at 30 uA | at most 10 uA/V | 3.6 uA/V | 4.5 uA/V | ff_cold, dark | core extracted |
+| Supply rejection, mismatch | dark, 3 sigma of 20 samples at tt | at most 10 uA/V | 4.0 uA/V | | | core extracted |
+| Model against transistors | transimpedance at 10 MHz | within 0.5 dB | 0.104 dB | 0.154 dB | ss_cold | model and core extracted |
+| Model against transistors over the band | 100 kHz to 300 MHz | within 1 dB | 0.44 dB | 0.46 dB | ff_cold | model and core extracted |
 | Controller bench failures | Icarus, around the model | 0 | 0 | | | model and RTL |
 | Controller routing violations | OpenROAD, sky130hd | 0 | 0 | | | routed gates |
 | Controller setup slack | slow and fast Liberty, 5 % derate, TCK 20 MHz | at least 0 | 17.46 ns | | | routed gates |
@@ -105,27 +107,27 @@ worst of the five corners: tt, ss at 1.62 V with high resistance and capacitance
 
 The eye opening is measured against the ideal swing of 74 dBOhm, so a figure above 100 % shows gain beyond
 the specification's minimum. The operating-point margins of the TIA headers, bleeds and follower sinks and
-of the buffer tails, each with 60 uA p-p of signal, are at least 74.7, 89.2, 102.4 and 91.2 mV at their
-worst corners (ff_hot, ss_cold, ff_hot, ss_cold). The steering pair and its tail keep at least 78.0 mV
-(ff_hot, dark) and 78.1 mV (ss_hot, 30 uA) above saturation. The late offset at 60 uA p-p misses its project
-limit at ss_cold: two of five mismatch samples still creep toward zero at the end of the record, so 3 sigma
-about the mean reads 13.6 mV, while each sample's own worst window stays within 6.5 mV (-7.3 mV at ss_hot).
-The bias start-up row simulates the bias cell alone, which is a schematic. The controller's three rows come
-from its own benches, which have no analog corner.
+of the buffer tails, each with 60 uA p-p of signal, are at least 74.7, 89.2, 102.5 and 91.1 mV at their
+worst corners (ff_hot, ss_cold, ff_hot, ss_cold). The steering pair and its tail keep at least 91.3 mV
+(ff_hot, dark) and 62.2 mV (ss_hot, 30 uA) above saturation, and the loop's replica sinks, integrator sink
+and slow tail at least 122.9 mV (ss_hot). The output balance is held 0.2 dB either side of its tt figure,
+because the test path taps OUTP alone against a ratio fixed at tt. The bias start-up row simulates the bias
+cell alone, which is a schematic. The controller's three rows come from its own benches, which have no
+analog corner.
 
 ## Supply rejection
 
 Both steering gates of the DC-balance loop refer to VSS through matched impedances, so ripple on VDD stays
 common mode at the two inputs. The figure below gives the differential output caused by 1 V of supply
 ripple, divided by the transimpedance at the same frequency, so it reads as an input current per volt of
-ripple. Its worst value from 100 kHz to 100 MHz is 5.3 uA/V (ff_cold, dark), and 5.0 uA/V at 3 sigma
+ripple. Its worst value from 100 kHz to 100 MHz is 4.5 uA/V (ff_cold, dark), and 4.0 uA/V at 3 sigma
 of 20 mismatch samples at tt, against the project's limit of 10 uA/V. For example, 10 mV of ripple at
 10 MHz then looks like at most about 0.05 uA of light, 0.5% of the smallest signal.
 
 ![Supply rejection](plot_supply_rejection.png)
 
-The curves come from `make plots` at commit ef09deb (supply bench, input core extracted, other blocks
-schematic), whose circuits are those of the run above.
+The curves come from `make plots` on the circuits of commit 69b61ff (supply bench, input core extracted,
+other blocks schematic), those of the run above.
 
 ## Test mode
 
@@ -242,6 +244,10 @@ window, counted from the enable edge, after which every window stays within 10 m
 the last window's swing. At 60 uA p-p the worst window centred 3 us or more after enable is also taken over
 five mismatch samples at ss_hot and ss_cold and given as the mean less and plus three standard deviations.
 
+A re-wake starts from the channel settled and lit, with EN high and the same pattern at 60 uA p-p on PD.
+EN falls for 0.3 us, which is shorter than the bias cell's start-up, and the late offset is taken from its
+second rising edge in the same way, over five mismatch samples at ss_cold.
+
 The offset is the worst differential output from 3.0 to 3.6 us (2.8 to 3.4 us after enable), with 30 uA of
 steady photocurrent and the same lit power-down before it. It is taken over 20 mismatch samples with fixed
 seeds at each of the five corners and given as the mean less and plus three standard deviations.
@@ -263,8 +269,8 @@ pulls the output to zero within about 1.1 us and the slow loop holds it there.
 
 ![Wake-up](plot_wake.png)
 
-All three come from `make plots` at commit ef09deb (ac, pattern and wake benches, input core extracted,
-other blocks schematic), whose circuits are those of the run above.
+All three come from `make plots` on the circuits of commit 69b61ff (ac, pattern and wake benches, input
+core extracted, other blocks schematic), those of the run above.
 
 ## Long patterns
 
@@ -305,7 +311,9 @@ any photocurrent leaves PD through its ESD diode. The power-down current include
 clamp, the test mux and the routed test controller's standard cells, whose leakage is simulated from their
 transistors. The bias cell reaches 98 % of its current within 0.48 us of EN at every corner, after which
 READY rises, and the channel is within 10 mV and 1 dB of its settled output within the wake-up time of the
-table above.
+table above. Every rising edge of EN runs the whole sequence, however short the power-down before it: the
+loop stays in reset until about 0.3 us after READY, then acquires for about 0.8 us, and the slow loop holds
+the output after that.
 
 | Pin | With EN low |
 |---|---|
