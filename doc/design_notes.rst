@@ -698,10 +698,13 @@ after every edge while frames and unknown TDI arrive, from every mode and from i
 
 You run both with ``make logic MODEL_PARAMS=path``, where the path names the model's parameter file. The
 logic bench of ``signoff/illux.toml`` first fits the model at the typical corner (``model/fit.py
---params-only``) and then runs both. The bench steps the model at 5 ns rather than its 50 ps, with the
-model's step bound cleared, because every input of the bench changes on the 25 ns grid of TCK's edges,
-where the exact step holds. At 50 ps the model advances about 36,000 steps a second in Icarus, so the
-330,000 TCK cycles would take hours. At 5 ns the whole logic bench takes about 80 s. The figures below come
+--params-only``) and then runs both. The bench steps the model at 12.5 ns rather than its 50 ps, with the
+model's step bound cleared, because no two changes of the bench's inputs come closer than a quarter of
+TCK's period (the TMODE pulse that splits a frame). At 50 ps the model advances about 36,000
+steps a second in Icarus, so the 330,000 TCK cycles would take hours. At 12.5 ns the controller bench takes
+19 s against 42 s at 5 ns, with the same figures (no failure, no false unlock, 50.0 ns least gap, chop at
+10.000 MHz) and the chopper fault's same 23,262 failures, so the logic bench stays under a minute with its
+model fit. The figures below come
 from ``signoff sim signoff/illux.toml logic --corner tt``, around the real-number model fitted at tt.
 
 ==========================================  ==============================
@@ -1062,7 +1065,8 @@ Degenerated slow pair, not kept
    Twice the load degeneration brought it to 0.65 to 0.9 mV, but the mirror pole then cut the phase
    margin to 64 deg at ff_cold and the unity gain to 266 kHz at ss_hot. A repair along this line needs
    load degeneration well above the pair's, or strongly inverted loads, with the headroom of the
-   acquire pair at ss_cold checked on the op bench, which does not cover these nodes today.
+   acquire pair at ss_cold checked on the op bench, which does not cover these nodes today. The section
+   "Late offset at 60 uA p-p" below takes this pair up again with larger loads, and keeps it.
 
 Bench slips
    ngspice does not substitute a control variable inside an ``@m`` device vector, so the op bench names
@@ -1170,7 +1174,9 @@ Repair
    source, and M6 has 1.25 kOhm in its source so that X still rests at the level of D1. The acquire loads are
    96/2 with 5 kOhm in each source. CINT went from 7.2 to 5.6 pF, and RREF and RCTL from 17.6 to 16 kOhm,
    which re-centres the steering window once the replica sinks below run in saturation. Acquire now lasts
-   about 0.8 us (RT from 800 to 640 um), against 1 us before.
+   about 0.8 us (RT from 800 to 640 um), against 1 us before. The input noise at ff_hot reads 84.4 nA against
+   83.3 nA before, from the replica sinks that now run in saturation (next section), and the supply rejection
+   4.5 uA/V against 5.3 uA/V (whole run at 69b61ff against the one at f181c8f).
 
    The table gives wake_offset_60 from the wake bench with 60 uA p-p at ss_cold and ss_hot, five mismatch
    samples and 3 sigma about the mean as the row takes it. The wake_dc column is the wake_offset row from

@@ -26,9 +26,9 @@ module controller_tb;
     real  outp, outn, test;
     logic en, ibias_on, tck, tdi, tmode;
 
-    // Step the channel at 5 ns. The bench's inputs change only on the 25 ns grid of TCK's edges, where the
-    // exact step holds, and the 50 ps step of the pattern benches would take hours over 300,000 cycles.
-    illux_model #(.STEP_NS(5.0), .BOUND_STEP(1'b0)) dut (
+    // Step the channel at 12.5 ns, a quarter of TCK's period and the shortest time between two changes of
+    // the bench's inputs. The 50 ps step of the pattern benches would take hours over 300,000 cycles.
+    illux_model #(.STEP_NS(12.5), .BOUND_STEP(1'b0)) dut (
         .iph     (iph),
         .en      (en),
         .ibias_on(ibias_on),
