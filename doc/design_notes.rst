@@ -1235,7 +1235,7 @@ Re-wake after a short power-down
    ss_cold (sample 1, deck rerun with the loop's nodes saved) READY rose 0.18 us after that edge, the reset
    let go at 0.48 us and acquire ran until 1.32 us, the same sequence as after a long power-down, and with
    0.2 us of power-down the three times were 0.19, 0.48 and 1.32 us. The row rewake_offset read -3.30 mV at
-   3 sigma of five samples, whose late offsets ran from -1.93 to +0.17 mV. The loop before this repair was
+   3 sigma of five samples (``signoff sim`` at ss_cold), whose late offsets ran from -1.93 to +0.17 mV. The loop before this repair was
    not run on this bench.
 
 CI time
@@ -1436,40 +1436,45 @@ Solver and step of the long transients
    and keep the default solver.
 
 Whole run
-   ``.ci/run`` on a clean clone at commit 69b61ff, with an empty HOME and CI=true, took 9 min 24 s on eight
-   cores, and ``/usr/bin/time`` read 3,178 s of user and 97 s of system time for it, build and tests
-   included. In ``signoff run signoff/illux.toml`` the spec phase took 384 s and the faults phase 57 s. The
-   input core's configuration took 18 s over its checks. The table gives each bench's runs in the spec
+   ``.ci/run`` on a clean clone at commit a488782, with an empty HOME and CI=true, took 10 min 51 s on eight
+   cores, and ``/usr/bin/time`` read 3,712 s of user and 105 s of system time for it, build and tests
+   included. In ``signoff run signoff/illux.toml`` the spec phase took 463 s and the faults phase 52 s. The
+   input core's configuration took 21 s over its checks. The table gives each bench's runs in the spec
    phase and their summed run time, from each run's command file to the last file it wrote. Every run is one
    ngspice or script thread, so this is close to its CPU time.
 
    =========  ====  ========  ===========
    Bench      Runs  Time (s)  Longest (s)
    =========  ====  ========  ===========
-   wake       20    1,004     58
-   pattern    10    321       38
-   wake_dc    100   320       5
-   modes      5     269       58
-   rewake     5     263       55
-   model      5     227       50
-   testpath   5     178       40
-   supply     30    89        4
-   logic      1     68        68
-   hbm        6     63        12
-   powerdown  5     50        16
-   tia_loop   5     34        10
-   op         15    27        3
-   dc_loop    10    23        3
-   ac         5     21        6
-   startup    5     19        5
-   leakage    5     12        3
-   symmetry   5     12        3
-   noise      5     11        3
+   wake       20    1,121     72
+   modes      5     430       94
+   pattern    10    404       48
+   rewake     5     334       76
+   wake_dc    100   313       5
+   testpath   5     282       62
+   model      5     205       44
+   supply     30    99        5
+   powerdown  5     76        25
+   hbm        6     76        15
+   logic      1     36        36
+   tia_loop   5     36        10
+   dc_loop    10    26        4
+   op         15    25        2
+   startup    5     19        4
+   symmetry   5     17        4
+   leakage    5     16        4
+   ac         5     13        3
+   noise      5     8         2
    flow       1     1         1
-   Total      248   3,013
+   Total      248   3,538
    =========  ====  ========  ===========
 
-   In the 57 s of the faults phase each fault rebuilt its own copy and reran its row: five ac runs for the
+   An earlier whole run at commit 69b61ff, with the same circuits and the controller bench at a 5 ns step,
+   took 9 min 24 s and 3,275 s of CPU, with 384 s of spec and 57 s of faults. The two runs are not
+   identical to the last digit: rewake_offset read -3.67 mV there and -3.24 mV here, and wake_offset_60
+   3.599 and 3.596 mV. The cause of that spread between runs of the same decks and seeds was not traced.
+
+   In the 52 s of the faults phase each fault rebuilt its own copy and reran its row: five ac runs for the
    buffer fault, five symmetry runs for the dummy pad's ESD pair, and one logic bench with its model fit for
    the chopper.
 

@@ -152,7 +152,7 @@ metal 4 bars that carry the current of DU past DL to the spine are the largest m
 With these figures the hbm bench gives the peak voltage across any thin gate oxide below, on PD with the
 extracted core and the other blocks' schematics, from the whole run at commit f181c8f. PDD reads the same to
 within 0.01 V. The sign-off now runs the cases that bind each row, at ss_cold only (see "Zap cases" in the
-design notes), and the whole run at commit 69b61ff, with the steering drains' estimated wires in place, read
+design notes), and the whole run at commit a488782, with the steering drains' estimated wires in place, read
 3.42 V for +500 V to VSS on PD. The bench's peak current is 0.30 A, so it reads 4.2 mA/um on the
 perimeter of DU and 6.7 mA/um on DL.
 

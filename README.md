@@ -38,8 +38,9 @@ The block ports and bias lines are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit 69b61ff, "Redraw the datasheet
-curves on the repaired loop, and note the loop's figures at the crossings"), which ran
+Every figure below comes from one run of `.ci/run` on a clean clone (commit a488782, "Step the channel model
+at 12.5 ns in the controller bench, so the logic bench runs in under a minute, and say where the loop's noise
+moved"), which ran
 `signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`, both ending SIGNOFF PASS. The input
 core is simulated from its extracted layout and every other block from its schematic. The model rows compare
 the real-number model with those transistors, and the controller rows come from Icarus and the OpenROAD flow.
@@ -72,7 +73,7 @@ is named.
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 17.46 and 0.121 ns | OpenROAD |
 | Wake-up time from zero offset, 60 uA p-p (project row) | at most 3 us | 1.73 us | ss_cold |
 | Late offset at 60 uA p-p, 3 sigma of 5 samples (project row) | within 10 mV | 3.6 mV | ss_cold |
-| Late offset after 0.3 us of power-down, 3 sigma of 5 samples (project row) | within 10 mV | -3.7 mV | ss_cold |
+| Late offset after 0.3 us of power-down, 3 sigma of 5 samples (project row) | within 10 mV | -3.2 mV | ss_cold |
 | Transimpedance with 30 uA of light less dark (project row) | within 0.2 dB | 0.17 dB | ff_hot |
 | OUTP against OUTN at 10 MHz (project row) | -0.38 to +0.02 dB | -0.27 dB | ss_cold |
 | Supply rejection, dark and at 30 uA (project row) | at most 10 uA/V | 4.5 uA/V | ff_cold, dark |
@@ -97,7 +98,7 @@ received-power indicator and the second channel) stand in [signoff/pending](sign
 planted circuit and logic faults (the dummy pad's ESD pair left out, one buffer load at half its length, and
 the chopper clocked on both edges of TCK) were caught in that run by pad_symmetry, output_balance and
 logic_bench, and the layout fault (the input device comb drawn narrow on one side) by core_symmetry. The run
-took 9 min 24 s on eight cores and 3,275 s of CPU (user and system time of the whole `.ci/run`, from
+took 10 min 51 s on eight cores and 3,817 s of CPU (user and system time of the whole `.ci/run`, from
 `/usr/bin/time`), within the plan's 25 minutes and 10,000 s.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the figures at tt and at the worst

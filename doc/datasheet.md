@@ -63,7 +63,7 @@ Cp 13 fF and a transit-time pole at 3.98 GHz, bonded by 1 nH to each pad.
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone at commit 69b61ff, which ran
+Every figure in this section comes from one run of `.ci/run` on a clean clone at commit a488782, which ran
 `signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`, both ending SIGNOFF PASS. In that
 run the input core is simulated from its extracted layout (capacitance only) and every other block from its
 schematic, which the Source column calls core extracted, unless it says otherwise. Typical is the tt corner
@@ -80,7 +80,7 @@ at -20 and 85 C, and ff at 1.98 V with low resistance and capacitance at -20 and
 | Wake-up time | PRBS7, 10 uA p-p on 30 uA, from zero offset | at most 3 us | 0.87 us | 1.12 us | ss_cold | core extracted |
 | Wake-up time | PRBS7, 60 uA p-p on 30 uA, from zero offset | at most 3 us | 1.37 us | 1.73 us | ss_cold | core extracted |
 | Late offset | PRBS7, 60 uA p-p, 3 us after enable on, 3 sigma of 5 samples | within 10 mV | | 3.6 mV | ss_cold | core extracted, ss_hot and ss_cold only |
-| Late offset after a short power-down | as above, after 0.3 us with EN low in a lit burst | within 10 mV | | -3.7 mV | ss_cold | core extracted, ss_cold only |
+| Late offset after a short power-down | as above, after 0.3 us with EN low in a lit burst | within 10 mV | | -3.2 mV | ss_cold | core extracted, ss_cold only |
 | Offset from 3.0 to 3.6 us | 30 uA steady, 3 sigma of 20 samples | within 10 mV | -4.4 to 4.6 mV | -6.2 mV | ff_hot | core extracted |
 | Power-down current | EN low, dark and with 30 uA | at most 5 uA | 3.2 nA | 0.35 uA | ff_hot | core extracted, controller as routed gates |
 | PD above VDD in power-down | 30 uA of light | at most 100 mV | 43 mV | 54 mV | ss_hot | core extracted |
