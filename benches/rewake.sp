@@ -4,7 +4,7 @@ ILLUX wake-up after a short power-down in a lit burst
 .include $ROOT/spice/illux.spice
 
 * The channel starts awake and settled at its operating point, with the
-* pattern's average on PD, and EN drops for 0.3 us while the light goes on.
+* pattern's average on PD, and EN drops for 0.3 us while the pattern runs on.
 .param ipp=60e-6
 vdd vdd 0 {vdd}
 ven en_drive 0 pwl(0 {vdd} 0.2u {vdd} 0.2005u 0 0.5u 0 0.5005u {vdd})

@@ -1226,6 +1226,16 @@ Loop at the crossings
    gate level follows the constant-gm current rather than the lvt PMOS threshold. No row of the sign-off
    runs at these crossings.
 
+The model's slow integrator fit refused
+   With the repaired loop the model bench stopped at ss_hot: the one-pole fit of the slow integrator from
+   30 kHz to 1.5 MHz missed the simulation by 6.08 % rms, over the 5 % that every fit is held to. The phase
+   of steering current over sense voltage times s falls 65 deg short of the integrator's by 1.41 MHz, where
+   one pole from the sense network cannot follow the slow OTA's mirror on its larger degenerated loads. The
+   fit now ends at 1 MHz, about twice the loop's highest unity gain (3.6 % at ss_hot). The model bench then
+   reads error_db 0.083 to 0.154 dB and band_error_db 0.38 to 0.46 dB over the five corners, against 0.21 to
+   0.29 dB before, because the band row's worst point now sits at 1 to 2 MHz, at and above the top of the
+   fitted band.
+
 Re-wake after a short power-down
    The acquire timer (RT, CT) and the reset delay (RDL, CDL) discharged only through their own resistors
    while EN was low, so a short power-down left them charged. MCT now clears the timer capacitor whenever RST
@@ -1432,8 +1442,8 @@ Solver and step of the long transients
    from 2 ns to 5 ns: its 20 samples at ff_hot read -7.1143 mV against -7.1188 mV at 2 ns (wake_dc bench,
    the first repaired loop of "Late offset at 60 uA p-p"), and one run at ss_cold took 3.8 s against 6.8 s.
    A wake record at a 1 or 2 ns step bound took as long as at 0.4 ns, because the pattern's edges set the
-   step, so the wake deck keeps 0.4 ns. The modes and testpath decks run their controller through d_cosim
-   and keep the default solver.
+   step, so the wake deck keeps 0.4 ns. The modes and testpath decks, which run the controller through
+   d_cosim, were not run on KLU inside the sign-off and keep the default solver.
 
 Whole run
    ``.ci/run`` on a clean clone at commit a488782, with an empty HOME and CI=true, took 10 min 51 s on eight
