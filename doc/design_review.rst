@@ -287,8 +287,8 @@ Review of the repaired channel
 
 The channel after the repairs above, with one row pending, was read and simulated again by readers on the
 DC-balance loop, the ESD and its zap bench, the drawn core and its extraction, and the model, measurements
-and documents. G5 to G7 and G10 to G12 are repaired. G1 to G4, G8 and G9 are not repaired yet and stand in
-``signoff/pending`` under keys of their own.
+and documents. G13 comes from a later reading of the datasheet and the README. G5 to G7 and G10 to G13 are
+repaired. G1 to G4, G8 and G9 are not repaired yet and stand in ``signoff/pending`` under keys of their own.
 
 .. list-table::
    :header-rows: 1
@@ -347,8 +347,9 @@ and documents. G5 to G7 and G10 to G12 are repaired. G1 to G4, G8 and G9 are not
      - The datasheet's PRBS15 table, IBIAS compliance and LOOP-mode readings come from earlier designs, and
        its source column named the core's extraction for every block.
      - misleads the integrator and the tester
-     - partly made: the README's results and the datasheet's characteristics now come from the last whole
-       run; the PRBS15 table, the IBIAS compliance and the LOOP-mode readings are not regenerated yet
+     - partly made: the README's results, the datasheet's characteristics and the IBIAS pin's level in
+       power-down now come from the last whole run, and the LOOP-mode readings are withdrawn; the PRBS15
+       table is not regenerated yet, and no bench reads TEST in LOOP mode
      - ``signoff/pending``, datasheet_figures
    * - G9
      - The model's band row compares only the difference of its outputs, and its TEST output is compared
@@ -375,3 +376,9 @@ and documents. G5 to G7 and G10 to G12 are repaired. G1 to G4, G8 and G9 are not
      - erodes symmetry once drawn
      - an estimated metal-4 wire on each side, equal, in ``spice/illux.spice``
      - row pad_symmetry
+   * - G13
+     - The power-down current named no pin, the wake-up and late-offset rows left out the pattern's phase at
+       enable, and the leakage row's name claimed the power-down clamp.
+     - misleads the integrator
+     - rows and pin table corrected
+     - ``doc/datasheet.md``, ``README.md``

@@ -52,12 +52,12 @@ is named.
 | Differential transimpedance at 10 MHz | at least 74 dBOhm | 78.0 dBOhm | ff_cold |
 | Bandwidth (-3 dB) | at least 150 MHz | 434 MHz | ss_hot |
 | Input noise current, 1 to 150 MHz | at most 120 nA | 84.4 nA | ff_hot |
-| Wake-up time from zero offset, 10 uA p-p on 30 uA | at most 3 us | 1.12 us | ss_cold |
+| Wake-up time from zero offset, 10 uA p-p on 30 uA, at the wake bench's alignment of pattern and enable | at most 3 us | 1.12 us | ss_cold |
 | Offset from 3.0 to 3.6 us, 3 sigma of 20 samples | within 10 mV | -6.2 mV | ff_hot |
-| Power-down current, routed controller included | at most 5 uA | 0.35 uA | ff_hot |
+| Power-down current from VDD, routed controller included | at most 5 uA | 0.35 uA | ff_hot |
 | Active supply current | at most 3.2 mA | 1.91 mA | tt, 60 uA p-p |
 | Test path against the optical path, after K | within 1 dB | -0.42 dB | ss_cold |
-| Off-switch leakage at 85 C (stretch) | at most 200 pA | 11.3 pA | ff, 85 C |
+| Leakage of the open test switches into PD (stretch) | at most 200 pA | 11.3 pA | ff, 85 C |
 | Input admittance mismatch of the channel, 100 MHz to 1 GHz | at most 1 % | 0.08 % | ff_hot |
 | Input admittance mismatch of the drawn core alone | at most 1 % | 0.09 % | tt |
 | Test switches closed outside test mode | 0 | 0 | every corner |
@@ -71,9 +71,9 @@ is named.
 | Controller bench and reset test failures | 0 | 0 | Icarus |
 | Controller routing and antenna violations | 0 | 0 | OpenROAD |
 | Controller setup and hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 17.46 and 0.121 ns | OpenROAD |
-| Wake-up time from zero offset, 60 uA p-p (project row) | at most 3 us | 1.73 us | ss_cold |
-| Late offset at 60 uA p-p, 3 sigma of 5 samples (project row) | within 10 mV | 3.6 mV | ss_cold |
-| Late offset after 0.3 us of power-down, 3 sigma of 5 samples (project row) | within 10 mV | -3.2 mV | ss_cold |
+| Wake-up time from zero offset, 60 uA p-p, at the wake bench's alignment of pattern and enable (project row) | at most 3 us | 1.73 us | ss_cold |
+| Late offset at 60 uA p-p, 3 sigma of 5 samples, at the wake bench's alignment of pattern and enable (project row) | within 10 mV | 3.6 mV | ss_cold |
+| Late offset after 0.3 us of power-down, 3 sigma of 5 samples, at the rewake bench's alignment of pattern and enable (project row) | within 10 mV | -3.2 mV | ss_cold |
 | Transimpedance with 30 uA of light less dark (project row) | within 0.2 dB | 0.17 dB | ff_hot |
 | OUTP against OUTN at 10 MHz (project row) | -0.38 to +0.02 dB | -0.27 dB | ss_cold |
 | Supply rejection, dark and at 30 uA (project row) | at most 10 uA/V | 4.5 uA/V | ff_cold, dark |
@@ -93,7 +93,7 @@ polarities to VSS for the diodes, which bind them over all 60 cases (the design 
 drawn input core is clean in DRC (KLayout and Magic) and matches its schematic in LVS, with the kit's plain
 ESD diodes on both sides (see [doc/layout.rst](doc/layout.rst)). Every row is met. The parts not built yet
 (the fast zap edge and the path resistance computed from the drawn cuts, the straps sized for the op bench's
-current, the model's single-ended and test-path rows, the rest of the datasheet's regeneration, the
+current, the model's single-ended and test-path rows, the datasheet's PRBS15 table and LOOP-mode levels, the
 received-power indicator and the second channel) stand in [signoff/pending](signoff/pending). The three
 planted circuit and logic faults (the dummy pad's ESD pair left out, one buffer load at half its length, and
 the chopper clocked on both edges of TCK) were caught in that run by pad_symmetry, output_balance and

@@ -77,17 +77,17 @@ at -20 and 85 C, and ff at 1.98 V with low resistance and capacitance at -20 and
 | Output balance | OUTP against OUTN, 10 MHz, dark | -0.38 to +0.02 dB | -0.18 dB | -0.27 dB | ss_cold | core extracted |
 | Bandwidth (-3 dB) | photodiode, pads, 100 fF loads | at least 150 MHz | 526 MHz | 434 MHz | ss_hot | core extracted |
 | Input noise current | 1 to 150 MHz, by .noise | at most 120 nA rms | 73.1 nA | 84.4 nA | ff_hot | core extracted |
-| Wake-up time | PRBS7, 10 uA p-p on 30 uA, from zero offset | at most 3 us | 0.87 us | 1.12 us | ss_cold | core extracted |
-| Wake-up time | PRBS7, 60 uA p-p on 30 uA, from zero offset | at most 3 us | 1.37 us | 1.73 us | ss_cold | core extracted |
-| Late offset | PRBS7, 60 uA p-p, 3 us after enable on, 3 sigma of 5 samples | within 10 mV | | 3.6 mV | ss_cold | core extracted, ss_hot and ss_cold only |
-| Late offset after a short power-down | as above, after 0.3 us with EN low in a lit burst | within 10 mV | | -3.2 mV | ss_cold | core extracted, ss_cold only |
+| Wake-up time | PRBS7, 10 uA p-p on 30 uA, from zero offset, at the wake bench's alignment of pattern and enable | at most 3 us | 0.87 us | 1.12 us | ss_cold | core extracted |
+| Wake-up time | PRBS7, 60 uA p-p on 30 uA, from zero offset, at the wake bench's alignment of pattern and enable | at most 3 us | 1.37 us | 1.73 us | ss_cold | core extracted |
+| Late offset | PRBS7, 60 uA p-p, 3 us after enable on, 3 sigma of 5 samples, at the wake bench's alignment of pattern and enable | within 10 mV | | 3.6 mV | ss_cold | core extracted, ss_hot and ss_cold only |
+| Late offset after a short power-down | PRBS7, 60 uA p-p, 3 us after EN returns from 0.3 us low in a lit burst, 3 sigma of 5 samples, at the rewake bench's alignment of pattern and enable | within 10 mV | | -3.2 mV | ss_cold | core extracted, ss_cold only |
 | Offset from 3.0 to 3.6 us | 30 uA steady, 3 sigma of 20 samples | within 10 mV | -4.4 to 4.6 mV | -6.2 mV | ff_hot | core extracted |
-| Power-down current | EN low, dark and with 30 uA | at most 5 uA | 3.2 nA | 0.35 uA | ff_hot | core extracted, controller as routed gates |
+| Power-down current | EN low, dark and with 30 uA, VDD pin | at most 5 uA | 3.2 nA | 0.35 uA | ff_hot | core extracted, controller as routed gates |
 | PD above VDD in power-down | 30 uA of light | at most 100 mV | 43 mV | 54 mV | ss_hot | core extracted |
 | IBIAS pin against VDD in power-down | bench source of 20 uA | at most 0 mV | -441 mV | -136 mV | ss_hot | core extracted |
 | Active supply current | PRBS7, 10 and 60 uA p-p on 30 uA | at most 3.2 mA at tt | 1.91 mA | | | core extracted |
 | Test path after K | 10 MHz, 5 pF on TEST, dark photodiodes | within 1 dB | -0.01 dB | -0.42 dB | ss_cold | core extracted |
-| Off-switch leakage into PD (stretch) | 85 C | at most 200 pA | 2.2 pA | 11.3 pA | ff, 85 C | core extracted |
+| Leakage of the open test switches into PD (stretch) | 85 C | at most 200 pA | 2.2 pA | 11.3 pA | ff, 85 C | core extracted |
 | Input capacitance mismatch | PD against PDD, 100 MHz to 1 GHz | at most 1 % | 0.08 % | 0.08 % | ff_hot | core extracted |
 | Input admittance mismatch of the drawn core alone | 100 MHz to 1 GHz | at most 1 % | 0.09 % | 0.09 % | tt | extracted, tt, ss_cold and ff_hot only |
 | Test switches closed outside test mode | power-up, enable, tester traffic with TMODE low | 0 | 0 | 0 | | core extracted |
@@ -112,8 +112,10 @@ worst corners (ff_hot, ss_cold, ff_hot, ss_cold). The steering pair and its tail
 (ff_hot, dark) and 62.2 mV (ss_hot, 30 uA) above saturation, and the loop's replica sinks, integrator sink
 and slow tail at least 122.9 mV (ss_hot). The output balance is held 0.2 dB either side of its tt figure,
 because the test path taps OUTP alone against a ratio fixed at tt. The bias start-up row simulates the bias
-cell alone, which is a schematic. The controller's three rows come from its own benches, which have no
-analog corner.
+cell alone, which is a schematic. The leakage row reads the open injection T-switch alone and leaves out the
+power-down clamp, the PMOS that holds PD at VDD with EN low and is off in operation, whose leakage the
+DC-balance loop cancels together with that of its twin on PDD. The controller's three rows come from its own
+benches, which have no analog corner.
 
 ## Supply rejection
 
@@ -226,9 +228,9 @@ The IBIAS source's error enters the estimate directly (1% of IBIAS is 0.09 dB), 
 
 QUIET mode routes OUTP to TEST with no injection, for a measurement of the output's noise floor or its common
 mode. LOOP mode routes the DC-balance loop's control voltage VCTL to TEST through a PMOS follower, which
-adds about 0.5 V. VCTL sits near 0.15 V when dark and rises by about 9 mV for each uA of average
-photocurrent that the loop cancels, so TEST reads about 0.63 V dark and about 0.87 V with 30 uA of light at
-tt. You can use LOOP mode to check that the loop is inside its range, but it is not part of the pass limits.
+adds about 0.5 V, so TEST shows VCTL plus that shift and rises with the average photocurrent that the loop
+cancels. No bench of the project reads TEST in LOOP mode yet, so this datasheet gives no dark or lit level
+for it. You can use LOOP mode to watch the loop follow the light, but it is not part of the pass limits.
 
 ## How wake-up and offset are measured
 
@@ -246,7 +248,16 @@ five mismatch samples at ss_hot and ss_cold and given as the mean less and plus 
 
 A re-wake starts from the channel settled and lit, with EN high and the same pattern at 60 uA p-p on PD.
 EN falls for 0.3 us, which is shorter than the bias cell's start-up, and the late offset is taken from its
-second rising edge in the same way, over five mismatch samples at ss_cold.
+second rising edge in the same way, over five mismatch samples at ss_cold. EN falls 38 bits into the
+pattern's first period and rises again 98 bits into it.
+
+The wake-up time and the late offset move with the pattern's phase at the enable edge, because fast acquire
+ends on a sample of the pattern's slow wander rather than on its average. The figures in the table are for
+the benches' phase, with EN rising 38 bits into the pattern's first period in the wake bench, and other
+phases can take longer. On the nominal sample at ss_hot with 60 uA p-p, the wake-up read 1.32 to 1.71 us
+with EN rising at 0.2, 0.3, 0.4 and 0.5 us, against 1.51 us at the bench's 0.2 us (wake bench decks with
+the enable moved, input core extracted, other blocks schematic, in the design notes under "Late offset at
+60 uA p-p"). No mismatch samples were run at other phases, so allow for less margin than the table shows.
 
 The offset is the worst differential output from 3.0 to 3.6 us (2.8 to 3.4 us after enable), with 30 uA of
 steady photocurrent and the same lit power-down before it. It is taken over 20 mismatch samples with fixed
@@ -324,7 +335,7 @@ the output after that.
 | EN | Input, low |
 | IBIAS | Sinks the source's 20 uA to VSS through a switched diode, at 1.34 to 1.38 V |
 | TCK, TDI, TMODE | Ignored, with the controller held in reset. Hold them low, as the power-down current assumes |
-| VDD, VSS | Supply, drawing the power-down current of the table above |
+| VDD, VSS | Supply. VDD draws the power-down current of the table above, and VSS returns it with the IBIAS source's 20 uA |
 
 The IBIAS source must hold its 20 uA up to 0.78 V while EN is high, where the pin sits at the input
 diode's V_GS, and up to 1.38 V while EN is low (startup bench at tt, ss_cold and ff_hot, schematic), which
