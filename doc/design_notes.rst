@@ -1446,45 +1446,51 @@ Solver and step of the long transients
    d_cosim, were not run on KLU inside the sign-off and keep the default solver.
 
 Whole run
-   ``.ci/run`` on a clean clone at commit a488782, with an empty HOME and CI=true, took 10 min 51 s on eight
-   cores, and ``/usr/bin/time`` read 3,712 s of user and 105 s of system time for it, build and tests
-   included. In ``signoff run signoff/illux.toml`` the spec phase took 463 s and the faults phase 52 s. The
-   input core's configuration took 21 s over its checks. The table gives each bench's runs in the spec
+   ``.ci/run`` on a clean clone at commit 9e0c017, with an empty HOME and CI=true, took 22 min 34 s on eight
+   cores, and ``/usr/bin/time`` read 8,126 s of user and 158 s of system time for it, build and tests
+   included. In ``signoff run signoff/illux.toml`` the spec phase took 998 s and the faults phase 73 s. The
+   input core's configuration took 31 s over its checks. The table gives each bench's runs in the spec
    phase and their summed run time, from each run's command file to the last file it wrote. Every run is one
    ngspice or script thread, so this is close to its CPU time.
 
    =========  ====  ========  ===========
    Bench      Runs  Time (s)  Longest (s)
    =========  ====  ========  ===========
-   wake       20    1,121     72
-   modes      5     430       94
-   pattern    10    404       48
-   rewake     5     334       76
-   wake_dc    100   313       5
-   testpath   5     282       62
-   model      5     205       44
-   supply     30    99        5
-   powerdown  5     76        25
-   hbm        6     76        15
-   logic      1     36        36
-   tia_loop   5     36        10
-   dc_loop    10    26        4
-   op         15    25        2
-   startup    5     19        4
-   symmetry   5     17        4
-   leakage    5     16        4
-   ac         5     13        3
-   noise      5     8         2
-   flow       1     1         1
-   Total      248   3,538
+   wake       20    2,319     144
+   pattern    10    1,067     128
+   modes      5     921       194
+   wake_dc    100   858       11
+   rewake     5     641       148
+   testpath   5     622       134
+   model      5     495       108
+   supply     30    197       10
+   powerdown  5     143       46
+   hbm        6     121       25
+   logic      1     109       109
+   tia_loop   5     84        26
+   dc_loop    10    54        8
+   op         15    53        5
+   symmetry   5     39        12
+   startup    5     37        8
+   ac         5     36        10
+   leakage    5     35        8
+   noise      5     23        6
+   flow       1     3         3
+   Total      248   7,855
    =========  ====  ========  ===========
 
-   An earlier whole run at commit 69b61ff, with the same circuits and the controller bench at a 5 ns step,
-   took 9 min 24 s and 3,275 s of CPU, with 384 s of spec and 57 s of faults. The two runs are not
-   identical to the last digit: rewake_offset read -3.67 mV there and -3.24 mV here, and wake_offset_60
-   3.599 and 3.596 mV. The cause of that spread between runs of the same decks and seeds was not traced.
+   The circuits and decks are those of the whole run at commit a488782, which took 10 min 51 s and 3,817 s
+   of CPU, with 463 s of spec, 52 s of faults and 3,538 s summed over the same 248 runs. Each bench here
+   took 1.6 to 3.0 times as long, 2.2 times in all. The cause was not traced. The run stays inside the
+   plan's 25 minutes and 10,000 s, with 2.4 minutes and 1,700 s to spare.
 
-   In the 52 s of the faults phase each fault rebuilt its own copy and reran its row: five ac runs for the
+   The two runs and the earlier one at commit 69b61ff are not identical to the last digit. wake_offset_60
+   read 3.578 mV here against 3.596 and 3.599 mV, and rewake_offset -3.21 mV against -3.24 and -3.67 mV. The
+   test path's worst (ss_cold) reads -0.425 dB here and -0.418 dB by ``signoff sim`` in "Test path record"
+   above, and the break-before-make gap 50.278 ns at ff_hot, so the README and the datasheet now give
+   -0.43 dB and 50.3 ns. The cause of that spread between runs of the same decks and seeds was not traced.
+
+   In the 73 s of the faults phase each fault rebuilt its own copy and reran its row: five ac runs for the
    buffer fault, five symmetry runs for the dummy pad's ESD pair, and one logic bench with its model fit for
    the chopper.
 

@@ -38,9 +38,9 @@ The block ports and bias lines are in [doc/blocks.rst](doc/blocks.rst).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone (commit a488782, "Step the channel model
-at 12.5 ns in the controller bench, so the logic bench runs in under a minute, and say where the loop's noise
-moved"), which ran
+Every figure below comes from one run of `.ci/run` on a clean clone (commit 9e0c017, "Name the power-down
+current's pin, give the wake-up and late-offset rows their benches' alignment of pattern and enable, withdraw
+the LOOP-mode levels, and rename the leakage row for the open test switches"), which ran
 `signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`, both ending SIGNOFF PASS. The input
 core is simulated from its extracted layout and every other block from its schematic. The model rows compare
 the real-number model with those transistors, and the controller rows come from Icarus and the OpenROAD flow.
@@ -56,12 +56,12 @@ is named.
 | Offset from 3.0 to 3.6 us, 3 sigma of 20 samples | within 10 mV | -6.2 mV | ff_hot |
 | Power-down current from VDD, routed controller included | at most 5 uA | 0.35 uA | ff_hot |
 | Active supply current | at most 3.2 mA | 1.91 mA | tt, 60 uA p-p |
-| Test path against the optical path, after K | within 1 dB | -0.42 dB | ss_cold |
+| Test path against the optical path, after K | within 1 dB | -0.43 dB | ss_cold |
 | Leakage of the open test switches into PD (stretch) | at most 200 pA | 11.3 pA | ff, 85 C |
 | Input admittance mismatch of the channel, 100 MHz to 1 GHz | at most 1 % | 0.08 % | ff_hot |
 | Input admittance mismatch of the drawn core alone | at most 1 % | 0.09 % | tt |
 | Test switches closed outside test mode | 0 | 0 | every corner |
-| Break-before-make gap | at least 1 ns | 50.2 ns | ff_hot |
+| Break-before-make gap | at least 1 ns | 50.3 ns | ff_hot |
 | Eye opening at tt, 10 and 60 uA p-p | at least 50 % | 169 % | 60 uA p-p |
 | Eye opening at every corner | at least 50 % | 142 % | ff_cold, 60 uA p-p |
 | TIA phase margin | at least 45 deg | 67.6 deg | ss_cold |
@@ -98,8 +98,8 @@ received-power indicator and the second channel) stand in [signoff/pending](sign
 planted circuit and logic faults (the dummy pad's ESD pair left out, one buffer load at half its length, and
 the chopper clocked on both edges of TCK) were caught in that run by pad_symmetry, output_balance and
 logic_bench, and the layout fault (the input device comb drawn narrow on one side) by core_symmetry. The run
-took 10 min 51 s on eight cores and 3,817 s of CPU (user and system time of the whole `.ci/run`, from
-`/usr/bin/time`), within the plan's 25 minutes and 10,000 s.
+took 22 min 34 s on eight cores and 8,283 s of CPU (user and system time of the whole `.ci/run`, from
+`/usr/bin/time`), within the plan's 25 minutes and 10,000 s. The design notes give each bench's share.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the figures at tt and at the worst
 corner, the ESD levels, the test mode and the production tester's procedure.

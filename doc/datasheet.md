@@ -63,7 +63,7 @@ Cp 13 fF and a transit-time pole at 3.98 GHz, bonded by 1 nH to each pad.
 
 ## Electrical characteristics
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone at commit a488782, which ran
+Every figure in this section comes from one run of `.ci/run` on a clean clone at commit 9e0c017, which ran
 `signoff run signoff/illux.toml` and `signoff run signoff/input_core.toml`, both ending SIGNOFF PASS. In that
 run the input core is simulated from its extracted layout (capacitance only) and every other block from its
 schematic, which the Source column calls core extracted, unless it says otherwise. Typical is the tt corner
@@ -86,12 +86,12 @@ at -20 and 85 C, and ff at 1.98 V with low resistance and capacitance at -20 and
 | PD above VDD in power-down | 30 uA of light | at most 100 mV | 43 mV | 54 mV | ss_hot | core extracted |
 | IBIAS pin against VDD in power-down | bench source of 20 uA | at most 0 mV | -441 mV | -136 mV | ss_hot | core extracted |
 | Active supply current | PRBS7, 10 and 60 uA p-p on 30 uA | at most 3.2 mA at tt | 1.91 mA | | | core extracted |
-| Test path after K | 10 MHz, 5 pF on TEST, dark photodiodes | within 1 dB | -0.01 dB | -0.42 dB | ss_cold | core extracted |
+| Test path after K | 10 MHz, 5 pF on TEST, dark photodiodes | within 1 dB | -0.01 dB | -0.43 dB | ss_cold | core extracted |
 | Leakage of the open test switches into PD (stretch) | 85 C | at most 200 pA | 2.2 pA | 11.3 pA | ff, 85 C | core extracted |
 | Input capacitance mismatch | PD against PDD, 100 MHz to 1 GHz | at most 1 % | 0.08 % | 0.08 % | ff_hot | core extracted |
 | Input admittance mismatch of the drawn core alone | 100 MHz to 1 GHz | at most 1 % | 0.09 % | 0.09 % | tt | extracted, tt, ss_cold and ff_hot only |
 | Test switches closed outside test mode | power-up, enable, tester traffic with TMODE low | 0 | 0 | 0 | | core extracted |
-| Break-before-make gap | every mode change | at least 1 ns | 50.4 ns | 50.2 ns | ff_hot | core extracted |
+| Break-before-make gap | every mode change | at least 1 ns | 50.4 ns | 50.3 ns | ff_hot | core extracted |
 | Eye opening | PRBS7 at 200 Mb/s, 10 and 60 uA p-p on 30 uA | at least 50 % | 169 % | 142 % | ff_cold, 60 uA p-p | core extracted |
 | TIA phase margin | each half | at least 45 deg | 70.7 deg | 67.6 deg | ss_cold | core extracted |
 | DC-balance loop phase margin | dark and at 30 uA | at least 60 deg | 68.6 deg | 67.5 deg | ff_hot, 30 uA | core extracted |
@@ -219,7 +219,7 @@ below assumes them in place.
 The ratio K is the test path's transimpedance over the optical path's at 10 MHz, both with the dark
 photodiodes in place, taken once from the tt schematic (testpath bench: 71.88 dBOhm through the test pad,
 79.54 dBOhm optical). It is never recomputed at another corner. Over the five corners the test path stays
-within the row's 1 dB of the optical path after K (0.47 dB at worst in the run above), so an estimate of at
+within the row's 1 dB of the optical path after K (0.43 dB at worst in the run above), so an estimate of at
 least 75 dBOhm guarantees the specification's 74 dBOhm. The pass limit on TEST is therefore
 
     Zt_test >= 75 + K = 67.34 dBOhm, or V_test >= 29.6 mV peak.
@@ -254,9 +254,9 @@ pattern's first period and rises again 98 bits into it.
 The wake-up time and the late offset move with the pattern's phase at the enable edge, because fast acquire
 ends on a sample of the pattern's slow wander rather than on its average. The figures in the table are for
 the benches' phase, with EN rising 38 bits into the pattern's first period in the wake bench, and other
-phases can take longer. On the nominal sample at ss_hot with 60 uA p-p, the wake-up read 1.32 to 1.71 us
-with EN rising at 0.2, 0.3, 0.4 and 0.5 us, against 1.51 us at the bench's 0.2 us (wake bench decks with
-the enable moved, input core extracted, other blocks schematic, in the design notes under "Late offset at
+phases can take longer. On the nominal sample at ss_hot with 60 uA p-p, the wake-up read 1.51, 1.45, 1.32
+and 1.71 us with EN rising at the bench's 0.2 us and at 0.3, 0.4 and 0.5 us (wake bench decks with the
+enable moved, input core extracted, other blocks schematic, in the design notes under "Late offset at
 60 uA p-p"). No mismatch samples were run at other phases, so allow for less margin than the table shows.
 
 The offset is the worst differential output from 3.0 to 3.6 us (2.8 to 3.4 us after enable), with 30 uA of
@@ -333,15 +333,16 @@ the output after that.
 | OUTP, OUTN | Pulled to VDD through the buffer's loads |
 | TEST | Open, with every test switch off |
 | EN | Input, low |
-| IBIAS | Sinks the source's 20 uA to VSS through a switched diode, at 1.34 to 1.38 V |
+| IBIAS | Sinks the source's 20 uA to VSS through a switched diode, at 1.26 to 1.48 V |
 | TCK, TDI, TMODE | Ignored, with the controller held in reset. Hold them low, as the power-down current assumes |
 | VDD, VSS | Supply. VDD draws the power-down current of the table above, and VSS returns it with the IBIAS source's 20 uA |
 
 The IBIAS source must hold its 20 uA up to 0.78 V while EN is high, where the pin sits at the input
-diode's V_GS, and up to 1.38 V while EN is low (startup bench at tt, ss_cold and ff_hot, schematic), which
-the compliance of 1.5 V in the operating conditions covers. Resting above its active level, the pin gives
-the bias cell its current as soon as EN rises. It never rises above VDD once VDD is up, whatever the
-source's compliance. With VDD down nothing sinks the current, so apply IBIAS after VDD.
+diode's V_GS, and up to 1.48 V while EN is low, which the compliance of 1.5 V in the operating conditions
+covers. With EN low the powerdown bench reads the pin at 1.26 V at ff_cold to 1.48 V at ss_hot over the five
+corners (its IBIAS row in the run named under the electrical characteristics, which gives the pin against
+VDD). Resting above its active level, the pin gives the bias cell its current as soon as EN rises. It never
+rises above VDD once VDD is up, whatever the source's compliance. With VDD down nothing sinks the current, so apply IBIAS after VDD.
 
 The DC-balance loop can cancel an average photocurrent up to its steering range, which the model bench
 fits as 58.5 uA at tt. A larger average leaves an offset that the loop cannot remove, so keep the average
@@ -358,14 +359,17 @@ the unpowered chip with its routed controller. The
 kit's diode models carry no high-current series resistance, so the bench adds the drawn path's resistance
 from the pad through the diode's contacts to the rail (3.3 Ohm through the diode to VDD, 2.9 Ohm through the
 diode to VSS, from the input core's layout). TEST's pair is a schematic device until the test mux is drawn
-and takes the same figures. The figures below come from the run named under the electrical characteristics.
+and takes the same figures. The figures below come from the run named under the electrical characteristics,
+which zaps each pad with both polarities at ss_cold with VSS grounded. Of the 60 cases over every corner and
+both rails, tabled in the design notes under "Zap cases", these bind each row. TEST's own highest diode
+current there, 6.29 mA/um at +500 V to VDD at ss_hot, lies 0.05 mA/um above the figure below.
 
 | Characteristic | Limit | Worst | Worst at | Source |
 |---|---|---|---|---|
-| Peak voltage across any thin gate oxide, PD and PDD | at most 4 V | 3.48 V | ss_cold, +500 V to VSS | extracted core |
+| Peak voltage across any thin gate oxide, PD and PDD | at most 4 V | 3.42 V | ss_cold, +500 V to VSS | extracted core |
 | Peak voltage across any thin gate oxide, TEST | at most 4 V | 3.57 V | ss_cold, +500 V to VSS | schematic test mux |
 | Peak diode current per um of junction perimeter, PD and PDD | at most 10 mA/um | 6.74 mA/um | ss_cold, -500 V to VSS | extracted core |
-| Peak diode current per um of junction perimeter, TEST | at most 10 mA/um | 6.29 mA/um | ss_hot, +500 V to VDD | schematic test mux |
+| Peak diode current per um of junction perimeter, TEST | at most 10 mA/um | 6.24 mA/um | ss_cold, +500 V to VSS | schematic test mux |
 
 The devices on the zapped pad are taken at the pin, ahead of the path's resistance, so the gate figure is an
 upper bound. The other pins have no ESD of their own in this block. TCK, TDI and TMODE, which a tester drives,
