@@ -1486,9 +1486,8 @@ Whole run
 
    The two runs and the earlier one at commit 69b61ff are not identical to the last digit. wake_offset_60
    read 3.578 mV here against 3.596 and 3.599 mV, and rewake_offset -3.21 mV against -3.24 and -3.67 mV. The
-   test path's worst (ss_cold) reads -0.425 dB here and -0.418 dB by ``signoff sim`` in "Test path record"
-   above, and the break-before-make gap 50.278 ns at ff_hot, so the README and the datasheet now give
-   -0.43 dB and 50.3 ns. The cause of that spread between runs of the same decks and seeds was not traced.
+   test path's worst (ss_cold) reads -0.425 dB here against -0.418 dB by ``signoff sim`` in "Test path
+   record" above. The cause of that spread between runs of the same decks and seeds was not traced.
 
    In the 73 s of the faults phase each fault rebuilt its own copy and reran its row: five ac runs for the
    buffer fault, five symmetry runs for the dummy pad's ESD pair, and one logic bench with its model fit for

@@ -342,7 +342,8 @@ diode's V_GS, and up to 1.48 V while EN is low, which the compliance of 1.5 V in
 covers. With EN low the powerdown bench reads the pin at 1.26 V at ff_cold to 1.48 V at ss_hot over the five
 corners (its IBIAS row in the run named under the electrical characteristics, which gives the pin against
 VDD). Resting above its active level, the pin gives the bias cell its current as soon as EN rises. It never
-rises above VDD once VDD is up, whatever the source's compliance. With VDD down nothing sinks the current, so apply IBIAS after VDD.
+rises above VDD once VDD is up, whatever the source's compliance. With VDD down nothing sinks the current,
+so apply IBIAS after VDD.
 
 The DC-balance loop can cancel an average photocurrent up to its steering range, which the model bench
 fits as 58.5 uA at tt. A larger average leaves an offset that the loop cannot remove, so keep the average
